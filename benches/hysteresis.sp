@@ -1,0 +1,62 @@
+* hysteresis: up-and-down dc sweep of the amplifier at its bias
+.include fixtures.spice
+.option gmin=1e-15
+
+vddo vddo 0 {vdd}
+vddl vddl 0 {vlogic}
+
+* swept copy: amplifier, mirror and comparator load, xout loaded by c2
+xref1 iref1 0 reference
+xmirror1 vddo iref1 vs1 ibc1 ipr1 0 frisk_mirror
+xamp1 vddo vs1 xin1 xout1 0 frisk_amp
+xcomp1 vddl 0 xin1 xout1 ibc1 cmp1 frisk_comp
+xc2 xout1 0 sky130_fd_pr__cap_mim_m3_1 W=43 L=43
+vin xin1 0 dc 0.2
+
+* self-biased copy for gm and go at the trip point
+xref2 iref2 0 reference
+xmirror2 vddo iref2 vs2 ibc2 ipr2 0 frisk_mirror
+xamp2 vddo vs2 xin2 xout2 0 frisk_amp
+xcomp2 vddl 0 xin2 xout2 ibc2 cmp2 frisk_comp
+lbias xout2 xin2 1e12
+vdrive drive 0 dc 0 ac 1
+cdrive drive xin2 1
+vsense xout2 sense 0
+vload load 0 dc 0 ac 0
+cload sense load 1
+
+.control
+set num_threads=1
+dc vin 0 0.6 0.5m
+let half = v(vs1)/2
+meas dc trip_up when v(xout1)=half cross=1
+set up = "$&trip_up"
+dc vin 0.6 0 -0.5m
+let half = v(vs1)/2
+meas dc trip_down when v(xout1)=half cross=1
+set down = "$&trip_down"
+op
+let viref = v(iref2)
+set viref = "$&viref"
+let vs_v = v(vs2)
+let vbias_v = v(xin2)
+print vs_v vbias_v
+ac lin 1 32768 32768
+let gm = -real(i(vsense))
+set gm = "$&gm"
+alter vdrive ac=0
+alter vload ac=1
+ac lin 1 32768 32768
+let go = -real(i(vsense))
+let gm = $gm
+let gain = gm/go
+let gm_ns = gm*1e9
+print gm_ns gain
+let hyst_mv = abs($up - $down)*1e3
+if $viref < 0.1
+  echo "error: iref below 0.1 V, no real reference could feed it"
+else
+  print hyst_mv
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, network, oscillate, spice
+
+
+def pin_noise(folder, vdd, vlogic):
+    """Integrated noise of V(XIN) - V(XOUT) at code 32, the crystal's shunt in place."""
+    deck = oscillate.preamble("pin noise", vdd, vlogic) + oscillate.macro(32, vlogic) + [
+        "xshunt xin xout crystal_shunt", "vprobe probe 0 dc 0 ac 1", "rprobe probe xin 1t",
+        ".control", "set num_threads=1", "op",
+        "noise v(xin, xout) vprobe dec 20 10 10meg", "setplot noise2",
+        "let noise_v = onoise_total", "print noise_v", ".endc", ".end"]
+    return spice.run("\n".join(deck) + "\n", folder, "noise")["noise_v"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd, vlogic = oscillate.corner()
+    y, vin_op, _, _ = oscillate.small_signal(folder, vdd, vlogic)
+    ratio = abs(network.pin_ratio(y))
+    states = oscillate.block_run(folder, vdd, vlogic, vin_op, ratio)
+    amplitude = oscillate.steady_state(y, states)[0]
+    noise = pin_noise(folder, vdd, vlogic)
+    slope = 2 * np.pi * network.F_TARGET * amplitude * (1 + ratio)
+    print(f"pin_noise_uv = {noise * 1e6:.4g}")
+    print(f"amplitude_mv = {amplitude * 1e3:.4g}")
+    print("note: an estimate from .noise at the bias point, with no periodic noise analysis")
+    print(f"period_jitter_ns = {np.sqrt(2) * noise / slope * 1e9:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)
