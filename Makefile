@@ -6,7 +6,7 @@ CELLS = frisk_amp frisk_mirror frisk_pseudores frisk_comp frisk_buf frisk_capban
 NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test check signoff demo survey clean
+.PHONY: all netlist test check signoff demo survey blocks clean
 
 all: netlist
 
@@ -42,6 +42,14 @@ demo:
 
 survey:
 	$(PYTHON) -m frisk_tick.survey
+
+# block benches carry their own model call; ngspice needs the kit's compatibility mode
+blocks:
+	mkdir -p build/blocks
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/blocks/.spiceinit
+	cd build/blocks && for bench in comp_buf capbank; do \
+	  ngspice -b ../../benches/$$bench.sp > $$bench.log 2>&1 || exit 1; \
+	  grep -E '^[a-z0-9_]+ += ' $$bench.log; done
 
 clean:
 	rm -rf build

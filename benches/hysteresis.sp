@@ -1,6 +1,6 @@
 * hysteresis: up-and-down dc sweep of the amplifier at its bias
 .include fixtures.spice
-.option gmin=1e-15
+.option gmin=1e-15 itl1=5000
 
 vddo vddo 0 {vdd}
 vddl vddl 0 {vlogic}

@@ -10,9 +10,9 @@ from . import measure, network, oscillate, spice
 def pin_noise(folder, vdd, vlogic):
     """Integrated noise of V(XIN) - V(XOUT) at code 32, the crystal's shunt in place."""
     deck = oscillate.preamble("pin noise", vdd, vlogic) + oscillate.macro(32, vlogic) + [
-        "xshunt xin xout crystal_shunt", "vprobe probe 0 dc 0 ac 1", "rprobe probe xin 1t",
+        "xshunt xin xout crystal_shunt", "itest xin xout dc 0 ac 1",
         ".control", "set num_threads=1", "op",
-        "noise v(xin, xout) vprobe dec 20 10 10meg", "setplot noise2",
+        "noise v(xin, xout) itest dec 20 10 10meg", "setplot noise2",
         "let noise_v = onoise_total", "print noise_v", ".endc", ".end"]
     return spice.run("\n".join(deck) + "\n", folder, "noise")["noise_v"]
 

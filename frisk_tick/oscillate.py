@@ -29,7 +29,7 @@ def preamble(title, vdd, vlogic):
     return [f"* {title}", *spice.header_lines(),
             *spice.project_includes("spice/frisk_core.spice", "spice/frisk_tick.spice",
                                     "benches/fixtures.spice"),
-            ".option gmin=1e-15",
+            ".option gmin=1e-15 itl1=5000",
             f"vddo vddo 0 {vdd}", f"vddl vddl 0 {vlogic}"]
 
 
@@ -67,9 +67,11 @@ def small_signal(folder, vdd, vlogic, code=32):
 
 
 def block_pass(folder, vdd, vlogic, centers, ratio):
-    """One run of the amplifier, mirror, bias and comparator load, driven by antiphase
-    sines about each amplitude's centre and 10 mV either side; returns, for each
-    amplitude, the mean and in-phase output current and VS at the three levels."""
+    """One run of the amplifier and its mirror, driven by antiphase sines about each
+    amplitude's centre and 10 mV either side; returns, for each amplitude, the mean and
+    in-phase output current and VS at the three levels. The comparator's gates add only
+    quadrature current and the pseudo-resistor picoamperes, and both, with their nearly
+    floating nodes, stall the operating point of so many copies at 0 C, so both are left out."""
     lines = preamble("large-signal block run", vdd, vlogic)
     stop = 10 * PERIOD
     names = []
@@ -80,8 +82,6 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
             lines += [f"xref{n} iref{n} 0 reference",
                       f"xmirror{n} vddo iref{n} vs{n} ibc{n} ipr{n} 0 frisk_mirror",
                       f"xamp{n} vddo vs{n} in{n} out{n} 0 frisk_amp",
-                      f"xbias{n} in{n} out{n} ipr{n} 0 frisk_pseudores",
-                      f"xcomp{n} vddl 0 in{n} out{n} ibc{n} cmp{n} frisk_comp",
                       f"vin{n} in{n} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
                       f"vout{n} out{n} 0 sin({center + offset} {-amplitude * ratio} "
                       f"{network.F_TARGET})"]

@@ -42,7 +42,7 @@ def run(deck, folder, name, timeout=1800):
     (folder / f"{name}.log").write_text(log)
     fatal = [line for line in log.splitlines()
              if re.match(r"\s*(error|fatal)", line, re.I)
-             or re.search(r"aborted|timestep too small", line, re.I)]
+             or re.search(r"aborted|timestep too small|transient op started", line, re.I)]
     if result.returncode != 0 or fatal:
         first = fatal[0] if fatal else f"exit {result.returncode}"
         raise SimulationError(f"{name}: {first} (see {folder / (name + '.log')})")

@@ -4,7 +4,7 @@ xcore VDDO VDDL VSS IREF XIN XOUT CLK frisk_core
 xbank_in XIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS frisk_capbank
 xbank_out XOUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS frisk_capbank
 
-* fixed load; xout gets more because the amplifier loads xin more
+* fixed load; xout gets more because the amplifier loads xin more, and more load keeps pushing down
 xfix_in XIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.27 L=22.27
 xfix_out XOUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.1 L=31.1
 

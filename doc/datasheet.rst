@@ -1,0 +1,125 @@
+frisk-tick datasheet
+====================
+
+frisk-tick sustains a 32.768 kHz crystal between XIN and XOUT with a
+current-fed Schmitt-trigger amplifier and delivers a full-swing clock on CLK.
+All figures below are from schematic simulation (ngspice, sky130A models); no
+block is drawn yet. Each figure names the bench that made it; corner names are
+those of the sign-off configuration (tt_025C: tt, 0.6 V, 1.8 V; ss_000C: ss,
+0.55 V, 1.62 V, MIM high; ff_070C: ff, 0.65 V, 1.98 V, MIM low).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Notes
+   * - VDDO
+     - supply
+     - 0.55-0.65 V
+     - mirror, amplifier, pseudo-resistor; pMOS wells of the amplifier
+   * - VDDL
+     - supply
+     - 1.62-1.98 V
+     - comparator, buffer, bank switch gates
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - IREF
+     - input
+     - 5 nA, at least 0.1 V
+     - the reference pulls 5 nA out of the mirror's diode; IREF sits at
+       0.17 V at ss/0 C on 0.55 V and must not be held below 0.1 V
+   * - TRIM0-TRIM5
+     - input
+     - 0 or VDDL
+     - static; TRIM5 is the MSB; both banks take the same code
+   * - XIN, XOUT
+     - analog
+     - bias 0.1-0.25 V
+     - crystal pins; XIN is the amplifier input
+   * - CLK
+     - output
+     - 0 or VDDL
+     - loaded by 20 fF in every bench; held low with no IBC
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - frisk_amp
+     - lvt stacks, pMOS 100 + 300 um and nMOS 90 + 270 um at L = 1 um
+       (outer device a third of the inner), regular-Vt 0.42/15 um feedback
+       devices, pMOS wells on VDDO, CVS of four 35 x 35 um MIM units
+   * - frisk_mirror
+     - lvt pMOS units of 5/4 um, 1.25 nA each: diode 4, VS 5 (6.25 nA),
+       IBC 2 (2.5 nA), and a 0.42/8 um device for the 50 pA start-up ramp
+   * - frisk_pseudores
+     - two back-to-back lvt pairs of 0.42/4 um, wells on chain nodes; a
+       1/0.5 um start-up pair across the chain, gated by a node that the 50 pA
+       feed ramps to VDDO over a 4 pF MIM
+   * - frisk_comp
+     - pMOS-input symmetric OTA, 10.99 nA at tt, with an idle detector that
+       holds the output low when IBC carries no current
+   * - frisk_buf
+     - four current-limited inverters, starved on alternate sides
+   * - frisk_capbank
+     - 63 units of 3.95 x 3.95 um MIM, each with its own 0.42/0.15 um switch;
+       33.2 fF a step at tt (``make blocks``)
+
+The fixed load is a MIM of 22.27 um square on XIN and 31.1 um square on XOUT,
+in ``frisk_tick``.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bench, points
+   * - start-up margin at code 63
+     - 3.55 / 3.17 Rm at tt 25 / 70 C; 2.04 Rm at ss 0 C on 0.55 V
+     - ``negres``
+   * - hysteresis at the bias
+     - 0 mV at every corner, 0 and 70 C
+     - ``hysteresis``
+   * - Gm and intrinsic gain
+     - 355 nS and 173 at tt 0 C; 232 nS at ss 0 C; gain 11 at ff 70 C
+     - ``hysteresis``
+   * - bias settling from power-up
+     - 1.1 ms at tt 0 C, 43 ms at ff 0 C
+     - ``startup``
+   * - supply pushing, worst code
+     - 4.6 ppm at tt 0 C, 2.8 ppm at tt 70 C; no figure at ss 0 C
+     - ``pushing``
+   * - lowest sustaining rail
+     - 0.34 V at tt
+     - ``minrail``
+   * - frequency, duty, power at code 32
+     - withheld: the XIN mean drifts 1 to 5 mV over the window. Unjudged at
+       tt/25 C: -72 ppm, 50.8 %, 41.4 nW
+     - ``oscillate``
+   * - comparator and buffer
+     - duty 46-51 %, comparator 11.0 nA, input 33 fF at tt
+     - ``make blocks`` (``comp_buf``)
+
+The negres, pushing and startup figures were taken with the fixed load of this
+revision; the unjudged oscillate figures came from a run with the same load.
+
+Procedure
+---------
+
+The trim procedure and the model are not built yet. The tester must set the
+code before VDDO rises, or wait for the bias to settle after a change; that
+settling time is not measured yet.

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each failure met while designing the first cut, with its cause and the fix or
+the reason it stands. Figures come from schematic runs named with each note.
+
+VS window at ss/0 C
+-------------------
+The amplifier's supply node VS needs about 0.54 V at ss/0 C on a 0.55 V rail
+(``make survey``), where the mirror needs three thermal voltages of drop, while
+at ff/70 C it falls to 0.16 V. No flavour pair closes the window: lvt devices
+spread 0.41 V over the six points, regular-Vt ones sit above 1.1 V. The pMOS
+wells were moved from VS to VDDO, which narrows the spread by 47 mV through the
+body effect, and the nMOS stack was made three times wider, which lowers VS by
+about 35 mV. At ss/0 C the mirror is still starved on 0.55 V: Gm falls to
+232 nS (``hysteresis``) and the start-up margin is 2.04 Rm (``negres``), just
+above its row. Supply pushing at ss/0 C is about 7.9 ppm in a run without the
+buffer, over the 5 ppm row. It stands in the pending list.
+
+Pushing from the mirror's drop
+------------------------------
+With 7.5 nA and the first nMOS size, pushing was 11.5 ppm at tt/0 C, code 0
+(``pushing``): the mirror lost about 10 % of its current at 0.55 V. The
+amplifier current was lowered to 6.25 nA and the nMOS stack widened; the same
+bench now gives 4.6 ppm.
+
+Gate-biased pseudo-resistor rectified the pin swing
+---------------------------------------------------
+A pMOS pair with its gate held from a replica of the bias settled quickly,
+but a pMOS whose gate is fixed conducts far more when its source rises, so it
+rectified the 0.18 V pin swing and pulled the XIN mean 35 mV down within a
+few milliseconds (``oscillate`` at tt/25 C). It was replaced by the symmetric
+back-to-back chain, whose current depends only on the voltage across it.
+
+Plain chain too slow to bias at 0 C
+-----------------------------------
+The back-to-back chain alone reached its bias in 13.5 s at tt/0 C and not
+within 20 s at ss/0 C (``startup``), because its resistance spans five decades
+over the corners and 1.4 Gohm is the least allowed at ff/70 C. A start-up
+pair across the chain now holds XIN on XOUT until a 50 pA ramp lifts its gate
+to VDDO; the bias settles within 45 ms at every corner.
+
+IREF below what a real reference reaches
+----------------------------------------
+With 4/8 um mirror units, IREF sat below 0.1 V at ss/0 C on 0.55 V. The units
+are now 5/4 um, which keeps IREF at 0.17 V there (``negres``).
+
+Feedback device outside the model's range
+-----------------------------------------
+A regular-Vt pMOS of 0.42/20 um hits a model bin whose output-resistance
+parameter is negative at ss, and ngspice stops. MN2 and MP2 are 0.42/15 um.
+
+Operating point at the comparator's balance
+-------------------------------------------
+With XIN equal to XOUT the comparator sits at its trip point and the buffer's
+starved stages float, so ngspice's operating point failed and fell back to a
+transient one, which leaves slow nodes away from DC. Benches raise ``itl1`` to
+5000, and the measurement code fails on any fallback. The pushing bench at
+ss/0 C still falls back, so it gives no figure there.
+
+Floating plates of the off bank units
+-------------------------------------
+A switched-off unit's plate swings below ground with the pin and its switch
+pumps charge onto it until its mean current is zero, which takes seconds. The
+oscillate bench starts those plates at their balance level, found from the
+switch's DC curve.
+
+XIN mean drifts in the oscillate window
+---------------------------------------
+XIN floats on a chain of about 1e11 ohm, and in the 100-cycle transient its
+mean creeps by 1 to 5 mV while the amplitude relaxes. The drift scales with the
+time step (0.19, 0.085 and 0.041 mV per cycle at T/1500, T/3000 and T/6000 in
+a run without comparator, chain or bank), so most of it is the integration, not
+the circuit. The bench still withholds frequency, duty and power when the drift
+passes 0.5 mV, and those rows stand in the pending list with the unjudged
+figures printed beside them.

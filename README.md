@@ -1,0 +1,75 @@
+# frisk-tick
+
+frisk-tick is a 32.768 kHz Pierce crystal-oscillator hard macro for SKY130
+(sky130A), for a harvester-powered wearable patch. Its amplifier is the
+six-transistor Schmitt trigger of "Ultra-low-voltage CMOS Crystal Oscillators"
+(Siniscalchi, Silveira, Galup-Montoro), run as a linear transconductor below its
+hysteresis point and fed by a current from a pMOS mirror, so its
+transconductance, and with it the frequency pulling, follows the 5 nA reference
+and not the 0.6 V oscillator rail. A back-to-back pMOS pseudo-resistor biases it,
+with a start-up pair that holds XIN on XOUT while the bias settles. A pMOS-input
+comparator on the 1.8 V rail squares the crystal signal and a current-limited
+inverter chain drives CLK. Two 6-bit MIM banks, both set by TRIM[5:0], trim the
+load capacitance.
+
+```
+ VDDO 0.55-0.65 V                                    VDDL 1.62-1.98 V
+   |                                                    |
+ IREF -> frisk_mirror --VS (CVS)--> frisk_amp           |
+          |  IBC 2.5 nA, IPR 50 pA      |     |         |
+          |                     XIN ----+-----+---- XOUT
+          |                      |  frisk_pseudores  |
+          |                      +--- frisk_comp ----+--> frisk_buf --> CLK
+        crystal: XIN === Rm Lm Cm, C3 across === XOUT
+ TRIM[5:0] -> frisk_capbank on XIN            frisk_capbank on XOUT
+```
+
+The first cut is drawn as schematics only; no block has a layout yet. The
+datasheet (doc/datasheet.rst) gives ports, sizes and every figure with the run
+that made it.
+
+## Results
+
+Schematic figures from `signoff sim` runs of the project's benches, before the
+final CI run. Rows not met, or not measured, stand in `signoff/pending`.
+
+| row | limit | figure (schematic) | bench and points |
+|---|---|---|---|
+| startup_margin_typ | at least 3 Rm | 3.55 Rm at 25 C, 3.17 Rm at 70 C | negres, tt, 0/25/70 C |
+| startup_margin_corners | at least 2 Rm | 2.04 Rm worst, ss 0 C | negres, every corner at 0.55 V |
+| no_hysteresis | at most 1 mV | 0 mV | hysteresis, every corner |
+| bias_startup | at most 5 s | 43 ms worst, ff 0 C | startup, every corner |
+| pushing | at most 5 ppm | 4.6 ppm at tt 0 C; no figure at ss 0 C | pushing |
+| clock_typ, clock_corners, duty, power | see the specification | no figure: the window's XIN mean drifts | oscillate |
+| min_rail (stretch) | at most 0.45 V | 0.34 V | minrail, tt |
+
+The oscillate bench withholds frequency, duty and power because the mean of
+XIN - XOUT drifts by more than 0.5 mV over the 100 cycles (see the design
+failures). It still prints what it measured, unjudged: at tt/25 C about -72 ppm,
+51 % duty and 41 nW for the whole macro.
+
+## Commands
+
+    make demo     # the typical oscillate run: frequency, duty, amplitude and power
+    make check    # netlists from source, pytest, then signoff run on every configuration
+
+`make check` is the test command of CI (`.ci/run`). It needs `signoff`, the
+project's sign-off tool, on PATH, with xschem, ngspice and the sky130A kit under
+`PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means every failure is listed in `signoff/pending`, which CI prints.
+
+Other targets: `make netlist` (xschem to spice/), `make test` (pytest),
+`make survey` (the device survey), `make blocks` (the comparator, buffer and
+bank block benches).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics, `gen_capbank.py` and the bank it writes, xschemrc |
+| spice/ | frisk_core.spice, frisk_tick.spice (hand-written), netlists from xschem |
+| benches/ | ngspice decks and fixtures |
+| frisk_tick/ | measurement code and the oscillate and jitter command benches |
+| tests/ | pytest |
+| signoff/ | configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, device survey, design failures |
