@@ -67,10 +67,13 @@ switch's DC curve.
 
 XIN mean drifts in the oscillate window
 ---------------------------------------
-XIN floats on a chain of about 1e11 ohm, and in the 100-cycle transient its
-mean creeps by 1 to 5 mV while the amplitude relaxes. The drift scales with the
-time step (0.19, 0.085 and 0.041 mV per cycle at T/1500, T/3000 and T/6000 in
-a run without comparator, chain or bank), so most of it is the integration, not
-the circuit. The bench still withholds frequency, duty and power when the drift
-passes 0.5 mV, and those rows stand in the pending list with the unjudged
-figures printed beside them.
+XIN floats on a chain of about 1e11 ohm, and in the 100-cycle transient the
+mean of XIN - XOUT creeps by 1 to 5 mV while the amplitude relaxes. In a run
+stripped to the amplifier, the crystal and linear loads, the creep scaled with
+the time step (0.19, 0.085 and 0.041 mV per cycle at T/1500, T/3000 and T/6000).
+In the whole macro a finer step did not remove it: at tt/25 C the window drifted
+1.2 mV at T/3000 and 3.5 mV at T/8000, each from its own start state. The cause
+is not settled; the start level, found from two short probe runs, leaves a
+slow relaxation of the floating XIN. The bench still withholds frequency, duty
+and power when the drift passes 0.5 mV, and those rows stand in the pending
+list with the unjudged figures printed beside them.

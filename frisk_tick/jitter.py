@@ -1,10 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, network, oscillate, spice
+from . import network, oscillate, spice
 
 
 def pin_noise(folder, vdd, vlogic):
@@ -34,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.run_bench(main)

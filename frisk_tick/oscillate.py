@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -123,7 +122,7 @@ def block_run(folder, vdd, vlogic, center, ratio):
     result = []
     for amplitude, level, rows in zip(AMPLITUDES, centers, passes):
         levels = level + np.array(OFFSETS)
-        result.append((amplitude, level, level, np.interp(level, levels, rows[:, 1]),
+        result.append((amplitude, level, np.interp(level, levels, rows[:, 1]),
                        np.interp(level, levels, rows[:, 2])))
     return result
 
@@ -161,12 +160,12 @@ def off_plate_balance(folder, vdd, vlogic):
 
 
 def steady_state(y, states):
-    """Amplitude, DC levels and VS at which the large-signal gain just sustains oscillation."""
+    """Amplitude, DC level and VS at which the large-signal gain just sustains oscillation."""
     omega = 2 * np.pi * network.F_TARGET
     needed = network.sustaining_gm(y, omega) / (y[1, 0] - y[0, 1]).real
     states = np.array(states)
     amplitudes = states[:, 0]
-    compression = (states[:, 3] / amplitudes) / (states[0, 3] / amplitudes[0])
+    compression = (states[:, 2] / amplitudes) / (states[0, 2] / amplitudes[0])
     # near the rails the forced pins drive current back in; use the falling part only
     below = np.nonzero(compression <= needed)[0]
     if below.size == 0 or below[0] == 0:
@@ -174,9 +173,9 @@ def steady_state(y, states):
                                        f"by the block run ({compression.min():.3f} lowest)")
     k = below[0]
     amplitude = float(np.interp(needed, compression[[k, k - 1]], amplitudes[[k, k - 1]]))
-    level_in, level_out, _, supply = (float(np.interp(amplitude, amplitudes, states[:, k]))
-                                      for k in range(1, 5))
-    return amplitude, level_in, level_out, supply, needed
+    level, _, supply = (float(np.interp(amplitude, amplitudes, states[:, column]))
+                        for column in range(1, 4))
+    return amplitude, level, supply
 
 
 def kick(y, amplitude):
@@ -277,11 +276,10 @@ def main():
     y, vin_op, vout_op, vs_op = small_signal(folder, vdd, vlogic)
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
     states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
-    amplitude, level_in, level_out, supply, needed = steady_state(y, states)
+    amplitude, level, supply = steady_state(y, states)
     print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
-    print(f"start_split_mv = {(level_in - level_out) * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
-    start = settled_start(folder, vdd, vlogic, y, amplitude, level_in, supply, plate_level)
+    start = settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level)
     result = transient(folder, vdd, vlogic, start)
     print(f"amplitude_mv = {result['swing'] * 1e3:.4g}")
     print(f"split_mv = {result['split'] * 1e3:.4g}")
@@ -302,8 +300,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.run_bench(main)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -66,3 +67,12 @@ def read_table(path):
     if data.ndim != 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names but {data.shape} data")
     return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def run_bench(main):
+    """Exit as signoff expects of a command bench: non-zero when a run or a measurement fails."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -52,3 +52,17 @@ def test_pin_ratio_is_antiphase():
 def test_sustaining_gm_needs_enough_gain():
     with pytest.raises(ValueError):
         network.sustaining_gm(pins(3.74e-12, 3.74e-12, 20e-9), OMEGA)
+
+
+def test_steady_state_reads_the_falling_part_only():
+    from frisk_tick import oscillate
+    y = pins(3.74e-12, 3.74e-12, 300e-9)
+    needed = network.sustaining_gm(y, OMEGA) / 300e-9
+    amplitudes = np.array([0.005, 0.05, 0.1, 0.15, 0.2])
+    gains = 300e-9 * np.array([1.0, 0.8, 0.5, 0.5 * needed, -2.0])
+    states = [(a, 0.2 + a / 10, -g * a, 0.4) for a, g in zip(amplitudes, gains)]
+    amplitude, level, supply = oscillate.steady_state(y, states)
+    assert 0.1 < amplitude < 0.15
+    assert level == pytest.approx(0.2 + amplitude / 10, rel=1e-6)
+    with pytest.raises(ValueError):
+        oscillate.steady_state(y, [(a, 0.2, -300e-9 * a, 0.4) for a in amplitudes])
