@@ -65,6 +65,39 @@ pumps charge onto it until its mean current is zero, which takes seconds. The
 oscillate bench starts those plates at their balance level, found from the
 switch's DC curve.
 
+Comparator mirrors ratioed by width
+-----------------------------------
+pfet_01v8 subthreshold current hardly changes with width between 0.42 and
+8 um, so a tail four times wider gave 1.05 times the current. Every ratio in
+the comparator and buffer is now set by fingers of equal width.
+
+Comparator skew from its mirrors
+--------------------------------
+Mirror gates of 16 um2 gave node time constants of 1 to 6 us, 6 us of delay
+and 1.3 us of skew, and a five-transistor OTA with a common-source stage gave
+0.9 us of skew because its internal node swings asymmetrically about its trip.
+The comparator is a symmetric OTA with small right and upper mirrors and a
+larger left diode, so both output paths lag alike (0.04 us skew at tt,
+``benches/comp_buf.sp``).
+
+Buffer trip point, ringing and mismatch
+---------------------------------------
+With a 0.35 um stage-1 pMOS the buffer tripped 0.19 to 0.42 V above mid-rail
+(0.7 to 1.3 us of skew); with a 4 um one its gate loaded the comparator. At
+ff/70 C the slow comparator output hovered at the stage-1 trip and the chain
+rang through its bias node. Stage 1 is now 0.42/1 um with an 80 nA limit, a
+weak keeper snaps it through its trip, and both bias nodes carry 200 fF. The
+limits rise about twice a stage, not four times, because stage 1 needs its
+80 nA. Minimum-size limit devices mismatched by up to 56 mV in the models, so
+the nMOS bias diode has four fingers and the stage-1 limit twenty-four.
+
+Leakage of short pMOS and of the idle detector
+----------------------------------------------
+pfet_01v8 at L = 0.15 um leaks 29 nA/um at ff/70 C, so every pMOS in the
+comparator and buffer is at least 0.35 um long. An idle detector built on a
+pMOS leaker drifted 1.6 decades over the corners against the lvt nMOS; it now
+compares an lvt leakage reference, mirrored 8:1, with the IBC-fed finger.
+
 XIN mean drifts in the oscillate window
 ---------------------------------------
 XIN floats on a chain of about 1e11 ohm, and in the 100-cycle transient the

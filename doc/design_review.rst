@@ -48,8 +48,9 @@ each of which stands in ``signoff/pending``.
      - high
      - Every chain well sits on a chain node. Benches run with gmin 1e-15,
        check that the bias moves under 1 mV at gmin 1e-14, and give no
-       figure when XIN and XOUT differ by more than 2 mV. The chain reaches
-       about 1e14 ohm at ss/0 C, where the split check fails at 0.65 V.
+       figure when XIN and XOUT differ by more than 2 mV. At ss/0 C the
+       pushing bench's operating point falls back to a transient one and the
+       check fails there.
      - ``negres``, ``pushing``, ``oscillate`` at every corner; the ss/0 C
        failure is pending.
    * - 5

@@ -31,7 +31,7 @@ that made it.
 ## Results
 
 Schematic figures from the project's benches, as `signoff run` printed them in
-the CI run of this revision (`make check`, 612 s on 8 cores). Rows not met, or
+the CI run of this revision (`make check`, 508 s on 8 cores). Rows not met, or
 not measured, stand in `signoff/pending`.
 
 | row | limit | figure (schematic) | bench and points |
@@ -49,7 +49,7 @@ not measured, stand in `signoff/pending`.
 The oscillate bench withholds frequency, duty and power because the mean of
 XIN - XOUT drifts by more than 0.5 mV over the 100 cycles (see the design
 failures). It still prints what it measured, unjudged: at tt/25 C -72.9 ppm, 50.8 % duty
-and 41.4 nW for the whole macro, and -115 to -28 ppm, 48.3 to 52.5 % duty over
+and 41.4 nW for the whole macro, and -120 to -28 ppm, 48.3 to 52.5 % duty over
 the corners.
 
 ## Commands
