@@ -110,3 +110,24 @@ is not settled; the start level, found from two short probe runs, leaves a
 slow relaxation of the floating XIN. The bench still withholds frequency, duty
 and power when the drift passes 0.5 mV, and those rows stand in the pending
 list with the unjudged figures printed beside them.
+
+Attempts recorded at tt/25 C, each a full ``oscillate`` run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start state
+     - Drift of XIN - XOUT over the window
+   * - common level from the block run alone
+     - 2.4 mV (with the gate-biased pseudo-resistor), then 3.2 mV
+   * - off bank plates started at their balance level
+     - 3.2 mV
+   * - level set by two probe runs (the bench as committed)
+     - 1.2 mV
+   * - level and amplitude set by three probe runs
+     - 4.4 mV, the amplitude overshot by 29 %
+   * - the committed start, window at T/8000
+     - 3.5 mV
+   * - level set where two longer probes stop creeping
+     - no clock: the step moved XIN past the comparator's range
+
