@@ -118,16 +118,21 @@ Attempts recorded at tt/25 C, each a full ``oscillate`` run:
 
    * - Start state
      - Drift of XIN - XOUT over the window
-   * - common level from the block run alone
-     - 2.4 mV (with the gate-biased pseudo-resistor), then 3.2 mV
-   * - off bank plates started at their balance level
+   * - common level from the block run, gate-biased pseudo-resistor
+     - 8.5 mV
+   * - common level from the block run, back-to-back chain
+     - 1.9 mV
+   * - the same with the off bank plates at their balance level
      - 3.2 mV
-   * - level set by two probe runs (the bench as committed)
-     - 1.2 mV
+   * - level set by two probe runs at T/400
+     - 1.1 mV
    * - level and amplitude set by three probe runs
-     - 4.4 mV, the amplitude overshot by 29 %
+     - 4.4 mV, the amplitude 29 % high
+   * - level and amplitude set by three probe runs at T/3000
+     - 3.8 mV
+   * - level set by two probe runs at T/3000 (the committed bench)
+     - 1.2 mV
    * - the committed start, window at T/8000
      - 3.5 mV
    * - level set where two longer probes stop creeping
      - no clock: the step moved XIN past the comparator's range
-
