@@ -50,9 +50,6 @@ foreach code 0 32 63
       set failed = 2
     end
     ac lin 1 32768 32768
-    let x = imag(v(xout) - v(xin))
-    let f = (-x + sqrt(x*x + 4*lm/cm))/(2*lm)/(2*pi)
-    set f$rail = "$&f"
     set plot$rail = $curplot
   end
   let xlow = imag({$plot0.55}.v(xout) - {$plot0.55}.v(xin))

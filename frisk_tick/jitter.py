@@ -19,7 +19,7 @@ def pin_noise(folder, vdd, vlogic):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = oscillate.corner()
-    y, vin_op, _, _ = oscillate.small_signal(folder, vdd, vlogic)
+    y, vin_op = oscillate.small_signal(folder, vdd, vlogic)
     ratio = abs(network.pin_ratio(y))
     states = oscillate.block_run(folder, vdd, vlogic, vin_op, ratio)
     amplitude = oscillate.steady_state(y, states)[0]

@@ -10,6 +10,8 @@ SETTLE_CYCLES = 10
 CYCLES = 100
 DRIFT_SPAN = 10
 PROBE_CYCLES = 12
+SPLIT_DRIFT_LIMIT = 0.5e-3
+SWING_DRIFT_LIMIT = 0.01
 # trapezoidal phase error (omega h)^2/12 is 0.37 ppm here
 STEP = PERIOD / 3000
 AMPLITUDES = [0.005, 0.04, 0.08, 0.12, 0.16, 0.2, 0.24]
@@ -62,7 +64,7 @@ def small_signal(folder, vdd, vlogic, code=32):
         raise measure.MeasurementError("XIN and XOUT differ by more than 2 mV at the operating point")
     z = {k: values[k + "r"] + 1j * values[k + "i"] for k in ("z11", "z12", "z21", "z22")}
     y = network.y_matrix(z["z11"], z["z12"], z["z21"], z["z22"])
-    return y, values["vin_op"], values["vout_op"], values["vs_op"]
+    return y, values["vin_op"]
 
 
 def block_pass(folder, vdd, vlogic, centers, ratio):
@@ -260,11 +262,11 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES):
     split, split_drift, _, _ = measure.window_stats(time, table["v(xin)"] - table["v(xout)"],
                                                     rises, DRIFT_SPAN)
     _, _, swing, swing_drift = measure.window_stats(time, table["v(xin)"], rises, DRIFT_SPAN)
-    start, stop = rises[0], rises[-1]
-    powers = {"vddo": -vdd * measure.average(time, table["i(vddo)"], start, stop),
-              "vddl": -vlogic * measure.average(time, table["i(vddl)"], start, stop),
+    first, last = rises[0], rises[-1]
+    powers = {"vddo": -vdd * measure.average(time, table["i(vddo)"], first, last),
+              "vddl": -vlogic * measure.average(time, table["i(vddl)"], first, last),
               "trim": sum(-((32 >> k) & 1) * vlogic
-                          * measure.average(time, table[f"i(v.xtrim.v{k})"], start, stop)
+                          * measure.average(time, table[f"i(v.xtrim.v{k})"], first, last)
                           for k in range(6))}
     return {"frequency": frequency, "duty": duty, "split": split, "split_drift": split_drift,
             "swing": swing, "swing_drift": swing_drift, "powers": powers}
@@ -273,7 +275,7 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = corner()
-    y, vin_op, vout_op, vs_op = small_signal(folder, vdd, vlogic)
+    y, vin_op = small_signal(folder, vdd, vlogic)
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
     states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
     amplitude, level, supply = steady_state(y, states)
@@ -287,15 +289,18 @@ def main():
     print(f"amplitude_drift_pct = {result['swing_drift'] * 100:.4g}")
     for name, value in result["powers"].items():
         print(f"power_{name}_nw = {value * 1e9:.4g}")
-    if abs(result["split_drift"]) > 0.5e-3 or abs(result["swing_drift"]) > 0.01:
+    offset_ppm = (result["frequency"] / network.F_TARGET - 1) * 1e6
+    power_nw = sum(result["powers"].values()) * 1e9
+    if (abs(result["split_drift"]) > SPLIT_DRIFT_LIMIT
+            or abs(result["swing_drift"]) > SWING_DRIFT_LIMIT):
         print("error: the oscillation is not in its steady state over the window, "
               "so no frequency, duty or power is given")
-        print(f"note: unjudged, {(result['frequency'] / network.F_TARGET - 1) * 1e6:.2f} ppm, "
-              f"duty {result['duty']:.2f} %, {sum(result['powers'].values()) * 1e9:.2f} nW")
+        print(f"note: unjudged, {offset_ppm:.2f} ppm, duty {result['duty']:.2f} %, "
+              f"{power_nw:.2f} nW")
         return 1
-    print(f"freq_offset_ppm = {(result['frequency'] / network.F_TARGET - 1) * 1e6:.6g}")
+    print(f"freq_offset_ppm = {offset_ppm:.6g}")
     print(f"duty_pct = {result['duty']:.5g}")
-    print(f"power_nw = {sum(result['powers'].values()) * 1e9:.5g}")
+    print(f"power_nw = {power_nw:.5g}")
     return 0
 
 
