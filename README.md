@@ -31,7 +31,7 @@ that made it.
 ## Results
 
 Schematic figures from the project's benches, as `signoff run` printed them in
-the CI run of this revision (`make check`, 508 s on 8 cores). Rows not met, or
+the CI run of this revision (`make check`, 534 s on 8 cores). Rows not met, or
 not measured, stand in `signoff/pending`.
 
 | row | limit | figure (schematic) | bench and points |
