@@ -1,7 +1,7 @@
 capbank: trim bank admittance at 32.768 kHz over all 64 codes
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/frisk_capbank.spice
-.option gmin=1e-15
+.option gmin=1e-15 vntol=1e-10
 .param vlogic=1.8
 
 * crystal pin at its bias, through a source impedance

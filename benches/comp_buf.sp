@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/frisk_comp.spice
 .include ../spice/frisk_buf.spice
-.option gmin=1e-15
+.option gmin=1e-15 vntol=1e-10
 .param vlogic=1.8
 .temp 25
 

@@ -1,19 +1,11 @@
-* hysteresis: up-and-down dc sweep of the amplifier at its bias
+* hysteresis: slow up-and-down ramp of the amplifier input about its bias
 .include fixtures.spice
-.option gmin=1e-15 itl1=5000
+.option gmin=1e-15 itl1=100000
 
 vddo vddo 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* swept copy: amplifier, mirror and comparator load, xout loaded by c2
-xref1 iref1 0 reference
-xmirror1 vddo iref1 vs1 ibc1 ipr1 0 frisk_mirror
-xamp1 vddo vs1 xin1 xout1 0 frisk_amp
-xcomp1 vddl 0 xin1 xout1 ibc1 cmp1 frisk_comp
-xc2 xout1 0 sky130_fd_pr__cap_mim_m3_1 W=43 L=43
-vin xin1 0 dc 0.2
-
-* self-biased copy for gm and go at the trip point
+* self-biased copy: bias, gm and go at the trip point
 xref2 iref2 0 reference
 xmirror2 vddo iref2 vs2 ibc2 ipr2 0 frisk_mirror
 xamp2 vddo vs2 xin2 xout2 0 frisk_amp
@@ -25,16 +17,19 @@ vsense xout2 sense 0
 vload load 0 dc 0 ac 0
 cload sense load 1
 
+* ramped copy: amplifier, mirror and comparator load, xout loaded by c2
+* a dc sweep restarts from gmin stepping at most points at 0 C, so the input is a
+* 2 mV/s ramp about the bias instead; the output lag adds about 0.03 mV at ss 0 C
+xref1 iref1 0 reference
+xmirror1 vddo iref1 vs1 ibc1 ipr1 0 frisk_mirror
+xamp1 vddo vs1 xin1 xout1 0 frisk_amp
+xcomp1 vddl 0 xin1 xout1 ibc1 cmp1 frisk_comp
+xc2 xout1 0 sky130_fd_pr__cap_mim_m3_1 W=43 L=43
+vramp ramp 0 pwl(0 -0.05 50 0.05 100 -0.05)
+ein xin1 0 vol='v(xin2) + v(ramp)'
+
 .control
 set num_threads=1
-dc vin 0 0.6 0.5m
-let half = v(vs1)/2
-meas dc trip_up when v(xout1)=half cross=1
-set up = "$&trip_up"
-dc vin 0.6 0 -0.5m
-let half = v(vs1)/2
-meas dc trip_down when v(xout1)=half cross=1
-set down = "$&trip_down"
 op
 let viref = v(iref2)
 set viref = "$&viref"
@@ -52,7 +47,15 @@ let gm = $gm
 let gain = gm/go
 let gm_ns = gm*1e9
 print gm_ns gain
-let hyst_mv = abs($up - $down)*1e3
+save v(xout1) v(vs1) v(ramp)
+tran 10m 100 0 10m
+let half = v(vs1)/2
+let above = v(xout1) - half
+meas tran t_up when above=0 fall=1
+meas tran t_down when above=0 rise=1 from=50
+meas tran trip_up find v(ramp) at=t_up
+meas tran trip_down find v(ramp) at=t_down
+let hyst_mv = abs(trip_up - trip_down)*1e3
 if $viref < 0.1
   echo "error: iref below 0.1 V, no real reference could feed it"
 else

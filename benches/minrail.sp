@@ -2,7 +2,7 @@
 .include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
-.option gmin=1e-15 itl1=5000
+.option gmin=1e-15 itl1=100000
 
 vddo vddo 0 {vdd}
 vddl vddl 0 {vlogic}

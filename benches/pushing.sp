@@ -2,7 +2,7 @@
 .include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
-.option gmin=1e-15 itl1=5000
+.option gmin=1e-15 itl1=100000
 
 * the bench sets the oscillator rail itself
 vddo vddo 0 0.55

@@ -2,7 +2,7 @@
 .include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
-.option gmin=1e-15 itl1=5000
+.option gmin=1e-15 itl1=100000
 
 * rails, reference and trim pins rise together in 100 us
 vddo vddo 0 dc {vdd} pwl(0 0 100u {vdd})

@@ -92,7 +92,8 @@ Results
      - 3.55 / 3.17 Rm at tt 25 / 70 C; 2.04 Rm at ss 0 C on 0.55 V
      - ``negres``
    * - hysteresis at the bias
-     - 0 mV at every corner, 0 and 70 C
+     - at most 0.03 mV at every corner, 0 and 70 C, which is the lag of the
+       2 mV/s input ramp
      - ``hysteresis``
    * - Gm and intrinsic gain
      - 355 nS and 173 at tt 0 C; 232 nS at ss 0 C; gain 11 at ff 70 C
@@ -106,16 +107,27 @@ Results
    * - lowest sustaining rail
      - 0.34 V at tt
      - ``minrail``
-   * - frequency, duty, power at code 32
-     - withheld: the XIN mean drifts 1 to 5 mV over the window. Unjudged at
-       tt/25 C: -72 ppm, 50.8 %, 41.4 nW
+   * - frequency offset at code 32
+     - -73.8 ppm at tt 25 C; -118.4 to -26.8 ppm over the corners, 0 and 70 C
+     - ``oscillate``
+   * - duty cycle
+     - 50.7 % at tt 25 C; 48.9 to 52.2 % over the corners
+     - ``oscillate``
+   * - power of the whole macro
+     - 41.5 nW at tt 25 C (8.4 nW VDDO, 33.1 nW VDDL); 30 to 67 nW over the
+       corners
+     - ``oscillate``
+   * - steady amplitude at XIN
+     - 139 mV at tt 25 C; 82 mV (ff 70 C) to 181 mV (ss 0 C)
      - ``oscillate``
    * - comparator and buffer
      - duty 46-51 %, comparator 11.0 nA, input 33 fF at tt
      - ``make blocks`` (``comp_buf``)
 
-The negres, pushing and startup figures were taken with the fixed load of this
-revision; the unjudged oscillate figures came from a run with the same load.
+Every figure was taken with the fixed load of this revision and with
+``vntol=1e-10`` in every simulation. The start-up margin under mismatch falls
+to 1.91 Rm at ss 0 C on 0.55 V, below its 2 Rm row, and stands in the pending
+list.
 
 Procedure
 ---------

@@ -101,18 +101,24 @@ compares an lvt leakage reference, mirrored 8:1, with the IBC-fed finger.
 
 XIN mean drifts in the oscillate window
 ---------------------------------------
-XIN floats on a chain of about 1e11 ohm, and in the 100-cycle transient the
-mean of XIN - XOUT creeps by 1 to 5 mV while the amplitude relaxes. In a run
-stripped to the amplifier, the crystal and linear loads, the creep scaled with
-the time step (0.19, 0.085 and 0.041 mV per cycle at T/1500, T/3000 and T/6000).
-In the whole macro a finer step did not remove it: at tt/25 C the window drifted
-1.2 mV at T/3000 and 3.5 mV at T/8000, each from its own start state. The cause
-is not settled; the start level, found from two short probe runs, leaves a
-slow relaxation of the floating XIN. The bench still withholds frequency, duty
-and power when the drift passes 0.5 mV, and those rows stand in the pending
-list with the unjudged figures printed beside them.
+XIN floats on a chain of about 1e11 ohm, and in the first cut's 100-cycle
+transient the mean of XIN - XOUT crept by 1 to 5 mV, past the bench's 0.5 mV
+gate, so frequency, duty and power were withheld. The creep was numerical.
+ngspice stops Newton once node voltages move less than ``vntol``, whose default
+of 1 uV leaves a small charge error at every accepted time point, and on a node
+held only by picoamperes those errors add up over the window. A finer time
+step did not remove it (3.5 mV at T/8000 in the whole macro). The cause was
+first taken for a slow relaxation of the start state, and eight start states
+were tried without success.
 
-Attempts recorded at tt/25 C, each a full ``oscillate`` run:
+Every simulation now runs with ``vntol=1e-10``, set once in the sign-off
+configuration's ``[spice] options``, which reaches the plain decks and the
+command benches' headers alike. With it the window's drift at tt/25 C is
+-0.40 mV and the frequency is unmoved (``signoff sim ... oscillate --corner
+tt_025C``: -73.8 ppm against -72.9 ppm unjudged before).
+
+Attempts recorded at tt/25 C with the default ``vntol``, each a full
+``oscillate`` run:
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +143,23 @@ Attempts recorded at tt/25 C, each a full ``oscillate`` run:
      - 3.5 mV
    * - level set where two longer probes stop creeping
      - no clock: the step moved XIN past the comparator's range
+
+Operating point at gmin 1e-14 with the tight vntol
+--------------------------------------------------
+With ``vntol=1e-10`` the second operating point of ``negres`` at ss/0 C, taken
+at gmin 1e-14 to check that the bias does not move, no longer converged in
+5000 Newton iterations. ngspice fell back to gmin and source stepping and then
+to a transient operating point 42 mV away, so the bench withheld its figure,
+and 14 of 40 mismatch samples failed the 2 mV pin check. Raising ``itl1`` to
+100000 in every bench lets Newton converge directly. The figure is the same
+as with the default ``vntol`` (2.042 Rm), and the run takes 10 s instead of 4 s.
+
+Hysteresis sweep stalled with the tight vntol
+---------------------------------------------
+The up-and-down DC sweep already restarted from gmin stepping at many points
+at 0 C. With ``vntol=1e-10`` it did so at most points, and tt/0 C ran past
+28 minutes without finishing. A larger ``itl2`` (200 and 2000) did not help.
+The bench now drives the amplifier input with a slow transient ramp, 2 mV/s
+over 50 mV either side of the self-biased level, and reads the trip points on
+the way up and down. All six points run in 5 s. The output's lag behind the
+ramp reads as at most 0.03 mV of hysteresis (ss/0 C), against the 1 mV row.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed once before design, by reviewers who had no part in it
 and read only the specification and the plan. A second set of cases came later
-from a reading of the plan and the specification. Each finding below was
-checked against the design as built. The last column names the bench or run
+from a reading of the plan and the specification (17 to 19), and a third
+from a review of the first cut as built (11 to 16). Findings 1 to 10 and 17
+to 19 were checked against the design as built. Findings 11 to 15 are the
+review's own measurements; 14 and 16 are repaired, the others not yet. The last column names the bench or run
 that covers it; "not built yet" marks cases whose part comes with later work,
 each of which stands in ``signoff/pending``.
 
@@ -96,6 +98,60 @@ each of which stands in ``signoff/pending``.
      - Budget 55 nW; the power row prints each rail.
      - ``power``.
    * - 11
+     - The fixed load is oversized: C1 4.33 pF, C2 3.82 pF and 92 fF
+       between the pins at tt, code 32, so the clock sits at -72 ppm at tt
+       and about -115 ppm at ss, where code 0 cannot reach a crystal with
+       Lm +80 ppm.
+     - high
+     - The fixed MIMs are to be re-centred from the measured pin admittance,
+       with the pin-to-pin capacitance counted in C0. Not built yet.
+     - Not built yet; a bench printing C1, C2, C12 and the small-signal
+       frequency at code 32 at every corner is to cover it, with
+       ``clock_typ``, ``clock_corners`` and ``trimmed_error``.
+   * - 12
+     - With XIN equal to XOUT the comparator output rests inside the
+       buffer's first trip region: 103 nW from VDDL at ff/70 C, 468 nW at
+       -1 mV of input.
+     - high
+     - The comparator output is to rest at a rail when there is no swing.
+       Not built yet.
+     - Not built yet; I(VDDL) with XIN equal to XOUT is to be printed at
+       every corner.
+   * - 13
+     - The start-up margin under mismatch was signed off at typical only;
+       two samples at ss/0 C on 0.55 V gave 1.99 Rm.
+     - high
+     - The mismatch row runs its 40 samples at every corner, 0 and 70 C.
+       The margin at ss/0 C comes back with the VS window (finding 15).
+     - ``startup_margin_mismatch`` at every corner.
+   * - 14
+     - The hysteresis sweep restarts its DC solution from zero at every
+       point at 0 C, and at ss/0 C ran past 15 minutes.
+     - medium
+     - The sweep is a 2 mV/s transient ramp, up and down over 50 mV either
+       side of the self-biased level; all six points run in 5 s.
+     - ``no_hysteresis`` at every corner; wall time of ``make check``,
+       printed by ``.ci/run``.
+   * - 15
+     - With the pMOS wells on VDDO no sizing fits the VS window: 539 mV
+       needed at ss/0 C, and the 5/4 um mirror starves there (4.15 nA at
+       0.55 V, 7.9 ppm of pushing).
+     - high
+     - The amplifier's pMOS wells are to move to IREF, with larger mirror
+       units. Not built yet.
+     - ``pushing`` and ``startup_margin_corners`` at ss/0 C.
+   * - 16
+     - The oscillate window never passed its 0.5 mV gate, so frequency,
+       duty and power were withheld. The cause was ngspice's default
+       ``vntol`` of 1 uV, whose charge error integrates on XIN.
+     - high
+     - ``vntol=1e-10`` in every simulation, through the configuration's
+       ``[spice] options`` and the block decks' own ``.option`` line. The
+       window's drift at tt/25 C is -0.40 mV and its amplitude grows 0.6 %.
+       The start at the zero-growth amplitude and the long run outside CI
+       are not built yet.
+     - ``oscillate``'s drift and growth figures at all seven points.
+   * - 17
      - An ideal reference sink hides an IREF voltage that no real 5 nA
        reference can reach.
      - high
@@ -104,7 +160,7 @@ each of which stands in ``signoff/pending``.
        failure.
      - ``negres``, ``pushing``, ``hysteresis``, ``startup``, ``oscillate``,
        ``minrail``.
-   * - 12
+   * - 18
      - The trimmed-error bench trims again at each temperature and tries
        only three crystals.
      - medium
@@ -112,7 +168,7 @@ each of which stands in ``signoff/pending``.
        evaluate that code at the row's temperature, and sweep Lm from -80
        to +80 ppm in steps well below one code.
      - Not built yet.
-   * - 13
+   * - 19
      - The tester's wait after a trim change is measured where the bias
        recovers fastest.
      - medium

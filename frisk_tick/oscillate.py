@@ -30,7 +30,7 @@ def preamble(title, vdd, vlogic):
     return [f"* {title}", *spice.header_lines(),
             *spice.project_includes("spice/frisk_core.spice", "spice/frisk_tick.spice",
                                     "benches/fixtures.spice"),
-            ".option gmin=1e-15 itl1=5000",
+            ".option gmin=1e-15 itl1=100000",
             f"vddo vddo 0 {vdd}", f"vddl vddl 0 {vlogic}"]
 
 

@@ -31,7 +31,7 @@ def stack(tag, nmos, pmos, sizes, length, well):
 
 
 def run(folder, process, temperature, circuits, names):
-    deck = ["* device survey", f".lib {LIBRARY} {process}", ".option gmin=1e-15",
+    deck = ["* device survey", f".lib {LIBRARY} {process}", ".option gmin=1e-15 vntol=1e-10",
             f".temp {temperature}", "vdd vdd 0 0.55", *circuits,
             ".control", "set num_threads=1", "op",
             *[f"let {name} = v(vs{name[3:]})" for name in names],

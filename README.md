@@ -31,26 +31,29 @@ that made it.
 ## Results
 
 Schematic figures from the project's benches, as `signoff run` printed them in
-the CI run of this revision (`make check`, 534 s on 8 cores). Rows not met, or
-not measured, stand in `signoff/pending`.
+the CI run of `make check` on a clean clone (CI_TIME s on 8 cores). Every
+simulation runs with `vntol=1e-10`. Rows not met, or not measured, stand in
+`signoff/pending`.
 
 | row | limit | figure (schematic) | bench and points |
 |---|---|---|---|
 | startup_margin_typ | at least 3 Rm | 3.55 Rm at 25 C, 3.17 Rm at 70 C | negres, tt, 0/25/70 C |
 | startup_margin_corners | at least 2 Rm | 2.04 Rm worst, ss 0 C | negres, every corner at 0.55 V |
-| startup_margin_mismatch | at least 2 Rm | 2.82 Rm worst of 80 | negres, 40 samples at tt, 0.55 V, 0 and 70 C |
-| no_hysteresis | at most 1 mV | 0 mV | hysteresis, every corner |
+| startup_margin_mismatch | at least 2 Rm | 1.91 Rm worst, ss 0 C (11 of 40 samples below); 2.82 Rm worst at tt, 3.17 Rm at ff | negres, 40 samples at every corner, 0.55 V, 0 and 70 C |
+| no_hysteresis | at most 1 mV | 0.03 mV worst (ss 0 C), the ramp's own lag | hysteresis, every corner |
 | bias_startup | at most 5 s | 43 ms worst, ff 0 C | startup, every corner |
 | pushing | at most 5 ppm | 4.6 ppm worst of five points (tt 0 C); no figure at ss 0 C | pushing, every corner |
-| clock_typ, power | +/-100 ppm, at most 150 nW | no figure: the window's XIN mean drifts | oscillate, tt 25 C |
-| clock_corners, duty | +/-200 ppm, 40-60 % | -28 ppm and 50.2 % at ff 0 C; no figure at the other five points | oscillate |
+| clock_typ | +/-100 ppm | -73.8 ppm | oscillate, tt 25 C |
+| power | at most 150 nW | 41.5 nW (8.4 nW VDDO, 33.1 nW VDDL) | oscillate, tt 25 C |
+| clock_corners | +/-200 ppm | -118.4 ppm worst, ss 70 C; -26.8 ppm at ff 0 C | oscillate, every corner |
+| duty | 40-60 % | 48.9 % (ff 70 C) to 52.2 % (ss 0 C) | oscillate, every corner |
 | min_rail (stretch) | at most 0.45 V | 0.34 V | minrail, tt |
 
-The oscillate bench withholds frequency, duty and power because the mean of
-XIN - XOUT drifts by more than 0.5 mV over the 100 cycles (see the design
-failures). It still prints what it measured, unjudged: at tt/25 C -72.9 ppm, 50.8 % duty
-and 41.4 nW for the whole macro, and -120 to -28 ppm, 48.3 to 52.5 % duty over
-the corners.
+Over each oscillate window the mean of XIN - XOUT moves by at most 0.42 mV and
+the amplitude by at most 0.85 %, inside the bench's 0.5 mV and 1 % gates. The
+clock sits 74 to 118 ppm low at code 32 because the fixed load is still
+oversized (see the design review), which the trim range must absorb until it is
+re-centred.
 
 ## Commands
 
