@@ -4,7 +4,10 @@ frisk-tick datasheet
 frisk-tick sustains a 32.768 kHz crystal between XIN and XOUT with a
 current-fed Schmitt-trigger amplifier and delivers a full-swing clock on CLK.
 All figures below are from schematic simulation (ngspice, sky130A models); no
-block is drawn yet. Each figure names the bench that made it; corner names are
+block is drawn yet. Each figure names the bench that made it, and the
+``oscillate``, ``negres``, ``hysteresis``, ``startup``, ``pushing`` and
+``minrail`` figures are those that ``signoff run`` printed in the CI run of
+``make check`` on a clean clone; corner names are
 those of the sign-off configuration (tt_025C: tt, 0.6 V, 1.8 V; ss_000C: ss,
 0.55 V, 1.62 V, MIM high; ff_070C: ff, 0.65 V, 1.98 V, MIM low).
 

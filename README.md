@@ -31,7 +31,8 @@ that made it.
 ## Results
 
 Schematic figures from the project's benches, as `signoff run` printed them in
-the CI run of `make check` on a clean clone (CI_TIME s on 8 cores). Every
+the CI run of `make check` on a clean clone of this revision's circuits and
+benches, with an empty HOME (665 s on 8 cores). Every
 simulation runs with `vntol=1e-10`. Rows not met, or not measured, stand in
 `signoff/pending`.
 
