@@ -54,10 +54,11 @@ Operating point at the comparator's balance
 -------------------------------------------
 With XIN equal to XOUT the comparator sits at its trip point and the buffer's
 starved stages float, so ngspice's operating point failed and fell back to a
-transient one, which leaves slow nodes away from DC. Benches raised ``itl1`` to
-5000 (later 100000, see below), and the Python benches fail on any fallback. The plain decks cannot
-see it; in the CI run only the pushing bench at ss/0 C fell back (found by
-searching the run logs), and its 2 mV check then withheld the figure.
+transient one, which leaves slow nodes away from DC. Benches raised ``itl1``
+to 5000 (later 100000, see below), and the Python benches fail on any
+fallback. The plain decks cannot see it. In the first cut's CI run only the
+pushing bench at ss/0 C fell back (found by searching the run logs), and its
+2 mV check then withheld the figure.
 
 Floating plates of the off bank units
 -------------------------------------

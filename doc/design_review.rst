@@ -5,10 +5,11 @@ The plan was reviewed once before design, by reviewers who had no part in it
 and read only the specification and the plan. A second set of cases came later
 from a reading of the plan and the specification (17 to 19), and a third
 from a review of the first cut as built (11 to 16). Findings 1 to 10 and 17
-to 19 were checked against the design as built. Findings 11 to 15 are the
-review's own measurements; 14 and 16 are repaired, the others not yet. The last column names the bench or run
-that covers it; "not built yet" marks cases whose part comes with later work,
-each of which stands in ``signoff/pending``.
+to 19 were checked against the design as built. Findings 11 to 16 are that
+review's own measurements, of which 14 and 16 are repaired and the others not
+yet. The last column names the bench or run that covers it. "Not built yet"
+marks cases whose part comes with later work, each of which stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
