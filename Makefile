@@ -6,7 +6,8 @@ CELLS = frisk_amp frisk_mirror frisk_pseudores frisk_comp frisk_buf frisk_capban
 NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test check signoff demo survey blocks clean
+.PHONY: all netlist test check signoff demo survey blocks layout layout-png clean \
+	runs crossings powerup trimchange hysteresis-vs step-halved window-later
 
 all: netlist
 
@@ -31,7 +32,7 @@ check:
 	$(MAKE) test
 	$(MAKE) signoff
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -50,6 +51,48 @@ blocks:
 	cd build/blocks && for bench in comp_buf capbank; do \
 	  ngspice -b ../../benches/$$bench.sp > $$bench.log 2>&1 || exit 1; \
 	  grep -E '^[a-z0-9_]+ += ' $$bench.log; done
+
+# the core drawn by one Magic script; a failed script leaves no GDS
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/frisk_core.gds build/layout/frisk_core.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/frisk_core.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/frisk_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/frisk_core.gds doc/frisk_core.png $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
+
+# runs outside CI, recorded in the design review; each worker has its own run folder
+RUNS = build/runs
+SIM = signoff sim --samples 0
+runs: crossings powerup trimchange hysteresis-vs step-halved window-later
+
+crossings: layout
+	for bench in negres hysteresis idle load; do \
+	  $(SIM) benches/runs/crossings.toml $$bench -j 4 --out $(RUNS)/crossings_$$bench \
+	    --corner ss_000C,ff_070C_low_rail,ff_070C_mim_high,ss_000C_mim_low || exit 1; done
+
+powerup: layout
+	$(SIM) benches/runs/powerup.toml powerup --corner ss_000C,ff_070C --at order=0,1 \
+	  --at late=0,10m -j 4 --out $(RUNS)/powerup
+
+trimchange: layout
+	$(SIM) benches/runs/trimchange.toml trimchange --corner ss_000C,ff_070C --at from=31 \
+	  --at to=32 -j 2 --out $(RUNS)/trimchange_31
+	$(SIM) benches/runs/trimchange.toml trimchange --corner ss_000C,ff_070C --at from=16 \
+	  --at to=48 -j 2 --out $(RUNS)/trimchange_16
+
+# the amplifier is reached alone, so on the schematic
+hysteresis-vs:
+	$(SIM) benches/runs/hysteresis_vs.toml hysteresis_vs --schematic -j 3 --out $(RUNS)/hysteresis_vs
+
+step-halved: layout
+	$(SIM) benches/runs/windows.toml halved --corner tt_025C --at temp=25 -j 1 --out $(RUNS)/halved
+
+window-later: layout
+	$(SIM) benches/runs/windows.toml later --corner tt_025C --at temp=25 -j 1 --out $(RUNS)/later
 
 clean:
 	rm -rf build

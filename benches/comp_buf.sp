@@ -14,10 +14,14 @@ vmid mid 0 {vlogic/2}
 vfeed feed 0 0.6
 ibias feed ibc dc 2.5n
 
-* crystal pins: antiphase sines through 1 meg, 0.5 pF each
-vinp drivep 0 dc 0.2 ac 1 sin(0.2 0.16 32768 0 0 0)
-vinn driven 0 dc 0.2 sin(0.2 0.16 32768 0 0 180)
-rinp drivep inp 1meg
+* crystal pins: antiphase sines through 1 meg, 0.5 pF each; amp is the peak per pin
+.param amp=0.16 rest=0
+vinp drivep 0 dc 0.2 ac 1 sin(0.2 {amp} 32768 0 0 0)
+vinn driven 0 dc 0.2 sin(0.2 {amp} 32768 0 0 180)
+
+* rest run: xin held 30 mV under xout, beyond the hysteresis, then equal, then 30 mV over, then equal
+vrest steppedp drivep dc 0 pwl(0 {-30m*rest} 20u {-30m*rest} 30u 0 150u 0 160u {30m*rest} 180u {30m*rest} 190u 0)
+rinp steppedp inp 1meg
 rinn driven inn 1meg
 cinp inp 0 0.5p
 cinn inn 0 0.5p
@@ -30,6 +34,16 @@ cclk clk 0 20f
 .control
 set num_threads=1
 save v(inp) v(inn) v(cmp) v(clk) v(mid) v(ibc) i(vddc) i(vddb) i(vsense)
+
+* the smallest steady amplitude of any corner is about 82 mV per pin, so 60 mV leaves room
+foreach tag 160 60
+if $tag = 160
+  set suffix = ""
+else
+  set suffix = "_60mv"
+  alterparam amp=0.06
+  reset
+end
 tran 10n 220u 0 20n
 
 * a failed meas keeps the old value, so each starts from a sentinel
@@ -128,18 +142,19 @@ if $valid = 1
   let i_vddl_na = i_comp_na + i_buf_na
   let power_nw = 2*vhalf*i_vddl_na
   let ibc_v = v_ibc
-  echo "duty_pct = $&duty_pct"
-  echo "delay_rise_us = $&delay_rise_us"
-  echo "delay_fall_us = $&delay_fall_us"
-  echo "comp_delay_rise_us = $&comp_delay_rise_us"
-  echo "comp_delay_fall_us = $&comp_delay_fall_us"
-  echo "i_comp_na = $&i_comp_na"
-  echo "i_buf_na = $&i_buf_na"
-  echo "i_vddl_na = $&i_vddl_na"
-  echo "power_nw = $&power_nw"
-  echo "ibc_v = $&ibc_v"
+  echo "duty{$suffix}_pct = $&duty_pct"
+  echo "delay_rise{$suffix}_us = $&delay_rise_us"
+  echo "delay_fall{$suffix}_us = $&delay_fall_us"
+  echo "comp_delay_rise{$suffix}_us = $&comp_delay_rise_us"
+  echo "comp_delay_fall{$suffix}_us = $&comp_delay_fall_us"
+  echo "i_comp{$suffix}_na = $&i_comp_na"
+  echo "i_buf{$suffix}_na = $&i_buf_na"
+  echo "i_vddl{$suffix}_na = $&i_vddl_na"
+  echo "power{$suffix}_nw = $&power_nw"
+  echo "ibc{$suffix}_v = $&ibc_v"
 else
-  echo "error: clock edges missing, glitched or out of order"
+  echo "error: clock edges missing, glitched or out of order at $tag mV"
+end
 end
 
 * input capacitance at the balanced bias point
@@ -152,7 +167,38 @@ else
   echo "error: input capacitance not positive"
 end
 
+* rest: bias flowing, no swing; xin held 30 mV off xout on either side, then equal
+alterparam amp=0
+alterparam rest=1
+reset
+let cmp_rest_low = -1e3
+let cmp_rest_high = -1e3
+let i_rest_low = 1
+let i_rest_high = 1
+tran 10n 300u 0 20n
+let i_vddl = i(vddc) + i(vddb)
+meas tran cmp_rest_low avg v(cmp) from=100u to=150u
+meas tran cmp_rest_high avg v(cmp) from=250u to=300u
+meas tran i_rest_low avg i_vddl from=100u to=150u
+meas tran i_rest_high avg i_vddl from=250u to=300u
+if cmp_rest_low > -1 and cmp_rest_high > -1 and i_rest_low < 1 and i_rest_high < 1
+  let cmp_rest_low_v = cmp_rest_low
+  let cmp_rest_high_v = cmp_rest_high
+  let i_vddl_rest_na = -1e9*i_rest_low
+  if i_rest_high < i_rest_low
+    let i_vddl_rest_na = -1e9*i_rest_high
+  end
+  echo "cmp_rest_low_v = $&cmp_rest_low_v"
+  echo "cmp_rest_high_v = $&cmp_rest_high_v"
+  echo "i_vddl_rest_na = $&i_vddl_rest_na"
+else
+  echo "error: rest run not measured"
+end
+
 * idle: no bias current, inputs still swinging; taken from a transient, not an operating point
+alterparam amp=0.16
+alterparam rest=0
+reset
 alter ibias dc=0
 let clk_idle = -1e3
 let cmp_idle = -1e3

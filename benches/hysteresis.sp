@@ -5,11 +5,10 @@
 vddo vddo 0 {vdd}
 vddl vddl 0 {vlogic}
 
-* self-biased copy: bias, gm and go at the trip point
+* self-biased core: bias, gm and go at the trip point
 xref2 iref2 0 reference
-xmirror2 vddo iref2 vs2 ibc2 ipr2 0 frisk_mirror
-xamp2 vddo vs2 xin2 xout2 0 frisk_amp
-xcomp2 vddl 0 xin2 xout2 ibc2 cmp2 frisk_comp
+xcore2 vddo vddl 0 iref2 xin2 xout2 clk2 frisk_core
+cclk2 clk2 0 20f
 lbias xout2 xin2 1e12
 vdrive drive 0 dc 0 ac 1
 cdrive drive xin2 1
@@ -17,13 +16,12 @@ vsense xout2 sense 0
 vload load 0 dc 0 ac 0
 cload sense load 1
 
-* ramped copy: amplifier, mirror and comparator load, xout loaded by c2
+* ramped core, xout loaded by c2; its pseudo-resistor adds picoamperes, alike both ways
 * a dc sweep restarts from gmin stepping at most points at 0 C, so the input is a
 * 2 mV/s ramp about the bias instead; the output lag adds about 0.03 mV at ss 0 C
 xref1 iref1 0 reference
-xmirror1 vddo iref1 vs1 ibc1 ipr1 0 frisk_mirror
-xamp1 vddo vs1 xin1 xout1 0 frisk_amp
-xcomp1 vddl 0 xin1 xout1 ibc1 cmp1 frisk_comp
+xcore1 vddo vddl 0 iref1 xin1 xout1 clk1 frisk_core
+cclk1 clk1 0 20f
 xc2 xout1 0 sky130_fd_pr__cap_mim_m3_1 W=43 L=43
 vramp ramp 0 pwl(0 -0.05 50 0.05 100 -0.05)
 ein xin1 0 vol='v(xin2) + v(ramp)'
@@ -33,7 +31,7 @@ set num_threads=1
 op
 let viref = v(iref2)
 set viref = "$&viref"
-let vs_v = v(vs2)
+let vs_v = v(xcore2.vs)
 let vbias_v = v(xin2)
 print vs_v vbias_v
 ac lin 1 32768 32768
@@ -47,9 +45,9 @@ let gm = $gm
 let gain = gm/go
 let gm_ns = gm*1e9
 print gm_ns gain
-save v(xout1) v(vs1) v(ramp)
+save v(xout1) v(xcore1.vs) v(ramp)
 tran 10m 100 0 10m
-let half = v(vs1)/2
+let half = v(xcore1.vs)/2
 let above = v(xout1) - half
 meas tran t_up when above=0 fall=1
 meas tran t_down when above=0 rise=1 from=50

@@ -1,5 +1,4 @@
 * minrail: lowest oscillator rail that still sustains oscillation, code 32
-.include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
 .option gmin=1e-15 itl1=100000

@@ -1,5 +1,4 @@
 * negres: negative resistance seen by the motional branch, code 63
-.include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
 .option gmin=1e-15 itl1=100000

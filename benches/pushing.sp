@@ -1,5 +1,4 @@
 * pushing: oscillation frequency from the pin admittance at 0.55 V and 0.65 V
-.include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
 .option gmin=1e-15 itl1=100000
@@ -49,6 +48,14 @@ foreach code 0 32 63
     if v(iref) < 0.1
       set failed = 2
     end
+    if $code = 32
+      let inow = -i(vddo)*1e9
+      if $rail = 0.55
+        set ivlow = "$&inow"
+      else
+        set ivhigh = "$&inow"
+      end
+    end
     ac lin 1 32768 32768
     set plot$rail = $curplot
   end
@@ -70,6 +77,11 @@ else
   else
     let pushing_ppm = $worst
     print pushing_ppm
+    * vddo current at code 32: mirror diode, amplifier feed, ibc and the start-up ramp
+    let vddo_na_055 = $ivlow
+    let vddo_na_065 = $ivhigh
+    let vddo_change_pct = 100*(vddo_na_065/vddo_na_055 - 1)
+    print vddo_na_055 vddo_na_065 vddo_change_pct
   end
 end
 .endc

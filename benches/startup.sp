@@ -1,5 +1,4 @@
 * startup: self-biased amplifier from power-up, code 63
-.include ../spice/frisk_core.spice
 .include ../spice/frisk_tick.spice
 .include fixtures.spice
 .option gmin=1e-15 itl1=100000

@@ -3,13 +3,12 @@ frisk-tick datasheet
 
 frisk-tick sustains a 32.768 kHz crystal between XIN and XOUT with a
 current-fed Schmitt-trigger amplifier and delivers a full-swing clock on CLK.
-All figures below are from schematic simulation (ngspice, sky130A models); no
-block is drawn yet. Each figure names the bench that made it, and the
-``oscillate``, ``negres``, ``hysteresis``, ``startup``, ``pushing`` and
-``minrail`` figures are those that ``signoff run`` printed in the CI run of
-``make check`` on a clean clone; corner names are
-those of the sign-off configuration (tt_025C: tt, 0.6 V, 1.8 V; ss_000C: ss,
-0.55 V, 1.62 V, MIM high; ff_070C: ff, 0.65 V, 1.98 V, MIM low).
+The core is drawn (``make layout``) and every figure below comes from ngspice
+with the sky130A models on the core's extracted netlist (capacitance only),
+unless it says schematic; the trim banks and the fixed load MIMs are not drawn
+and enter as schematics. Each figure names the run that made it. Corner names
+are those of the sign-off configuration (tt_025C: tt, 0.6 V, 1.8 V; ss_000C:
+ss, 0.55 V, 1.62 V, MIM high; ff_070C: ff, 0.65 V, 1.98 V, MIM low).
 
 Ports
 -----
@@ -24,7 +23,7 @@ Ports
    * - VDDO
      - supply
      - 0.55-0.65 V
-     - mirror, amplifier, pseudo-resistor; pMOS wells of the amplifier
+     - mirror, amplifier, pseudo-resistor
    * - VDDL
      - supply
      - 1.62-1.98 V
@@ -37,7 +36,8 @@ Ports
      - input
      - 5 nA, at least 0.1 V
      - the reference pulls 5 nA out of the mirror's diode; IREF sits at
-       0.17 V at ss/0 C on 0.55 V and must not be held below 0.1 V
+       0.15 V at ss/0 C on 0.55 V (``negres``) and must not be held below
+       0.1 V; the amplifier's pMOS wells hang on it
    * - TRIM0-TRIM5
      - input
      - 0 or VDDL
@@ -60,27 +60,42 @@ Blocks
    * - Cell
      - Contents
    * - frisk_amp
-     - lvt stacks, pMOS 100 + 300 um and nMOS 90 + 270 um at L = 1 um
+     - lvt stacks, pMOS 50 + 150 um and nMOS 90 + 270 um at L = 1 um
        (outer device a third of the inner), regular-Vt 0.42/15 um feedback
-       devices, pMOS wells on VDDO, CVS of four 35 x 35 um MIM units
+       devices, pMOS wells on IREF, CVS of four 35 x 35 um MIM units
    * - frisk_mirror
-     - lvt pMOS units of 5/4 um, 1.25 nA each: diode 4, VS 5 (6.25 nA),
-       IBC 2 (2.5 nA), and a 0.42/8 um device for the 50 pA start-up ramp
+     - lvt pMOS units of 10/8 um, 1.25 nA each: diode 4, VS 5 (6.25 nA),
+       IBC 4 (5 nA), and a 0.42/8 um device for the 50 pA start-up ramp
    * - frisk_pseudores
      - two back-to-back lvt pairs of 0.42/4 um, wells on chain nodes; a
        1/0.5 um start-up pair across the chain, gated by a node that the 50 pA
        feed ramps to VDDO over a 4 pF MIM
    * - frisk_comp
-     - pMOS-input symmetric OTA, 10.99 nA at tt, with an idle detector that
-       holds the output low when IBC carries no current
+     - pMOS-input symmetric OTA with about +/-10 mV of hysteresis from two
+       bias currents switched by its output, and an idle detector that holds
+       the output low when IBC carries no current
    * - frisk_buf
      - four current-limited inverters, starved on alternate sides
    * - frisk_capbank
      - 63 units of 3.95 x 3.95 um MIM, each with its own 0.42/0.15 um switch;
-       33.2 fF a step at tt (``make blocks``)
+       33.2 fF a step at tt (``make blocks``, schematic)
 
-The fixed load is a MIM of 22.27 um square on XIN and 31.1 um square on XOUT,
-in ``frisk_tick``.
+The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
+``frisk_tick``.
+
+Layout
+------
+
+``frisk_core`` (all of the above but the banks) is 170.8 x 84.9 um, 14,433
+um2. DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
+signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
+with dummies apart at both ends, the mirror's 13 units run common-centroid
+with two dummies at each end, the comparator's input pair is ABBA, and the
+amplifier and the mirror each sit in an n ring on their well net inside a p
+ring on VSS. CVS lies over the amplifier, and the pseudo-resistor's hold
+capacitor over the comparator.
+
+.. image:: frisk_core.png
 
 Results
 -------

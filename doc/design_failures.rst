@@ -15,7 +15,11 @@ body effect, and the nMOS stack was made three times wider, which lowers VS by
 about 35 mV. At ss/0 C the mirror is still starved on 0.55 V: Gm falls to
 232 nS (``hysteresis``) and the start-up margin is 2.04 Rm (``negres``), just
 above its row. Supply pushing at ss/0 C is about 7.9 ppm in a run without the
-buffer, over the 5 ppm row. It stands in the pending list.
+buffer, over the 5 ppm row.
+
+The amplifier's pMOS wells then moved to the mirror's gate node IREF, whose
+forward body bias tracks the pMOS threshold, with 10/8 um mirror units (see
+"Pushing at ss/0 C" below and the design review).
 
 Pushing from the mirror's drop
 ------------------------------
@@ -164,3 +168,77 @@ The bench now drives the amplifier input with a slow transient ramp, 2 mV/s
 over 50 mV either side of the self-biased level, and reads the trip points on
 the way up and down. All six points run in 5 s. The output's lag behind the
 ramp reads as at most 0.03 mV of hysteresis (ss/0 C), against the 1 mV row.
+
+Comparator output resting in the buffer's trip region
+-----------------------------------------------------
+With XIN equal to XOUT, as while the crystal starts or if it stops, the
+comparator's balanced output rested inside the buffer's first trip region, and
+VDDL drew up to 191 nW at ff/70 C (``benches/idle.sp``, schematic). Two bias
+currents switched by the comparator's output now give it about +/-10 mV of
+hysteresis, so with no swing the output rests at a rail: 29 nW at tt, 23 nW
+at ss and 37 nW at ff on the extracted core (``idle``).
+
+nMOS at L = 0.5 um lost start-up margin
+---------------------------------------
+The first plan for the VS window shortened the amplifier's nMOS to 0.5 um.
+A fresh review of that plan measured a loss of start-up margin at ff/70 C and
+at tt, because the short devices' output conductance rose. The nMOS stay at
+L = 1 um, and the window is closed by the pMOS wells on IREF and a larger
+amplifier current instead.
+
+Pushing at ss/0 C
+-----------------
+The pushing row (at most 5 ppm between 0.55 and 0.65 V) is hardest at ss/0 C
+and code 0, where the mirror has the least drop and the pins the least load.
+Figures are from ``pushing`` at ss/0 C (``signoff sim``), the worst of codes
+0, 32 and 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pushing at ss/0 C
+   * - pMOS wells on VDDO, 5/4 um mirror units, 6.25 nA (first cut, schematic)
+     - no figure: the operating point fell back to a transient one; 7.9 ppm
+       in a run without the buffer
+   * - wells on IREF, six 10/8 um units (7.5 nA), oversized fixed load
+       (schematic)
+     - 4.80 ppm
+   * - the same, fixed load re-centred, extracted core
+     - 9.92 ppm
+   * - pMOS dummies apart from the stack and tied to the well (extracted)
+     - 6.60 ppm
+   * - five units (6.25 nA), fixed load moved toward XIN (extracted)
+     - 4.91 ppm, met
+
+Re-centring the load took about 0.9 pF off each pin, which raised the
+sensitivity to the amplifier's Gm. The extracted core was then worse than the
+schematic because the amplifier's end dummies had their diffusions on VS, next
+to a well on IREF: that junction is forward biased by VS - IREF, 316 mV at
+0.55 V and 245 mV at 0.65 V, and its current, lost from VS into IREF, fell as
+the rail rose, so Gm rose by 10.2 % between the rails instead of 4.3 % (scratch
+runs of the extracted core with and without the dummies). The dummies now
+stand apart with every terminal on IREF, behind their own well tap.
+
+What remains comes from the mirror's drop, 92 mV at ss/0 C on 0.55 V, where a
+weak-inversion output still loses a few per cent of its current, and from the
+well's tracking of VDDO, which moves the pMOS gate-to-well capacitance on XIN
+by about 19 fF. Fewer amplifier units lower both Gm and its change, and a
+larger share of the fixed load on XIN lowers the weight of that capacitance.
+The margin is 0.09 ppm; a cascode has no room under 0.55 V.
+
+Comparator output too slow once drawn
+-------------------------------------
+With IBC at 2.5 nA the comparator's output swings at most 6 nA into its node.
+The schematic carried an estimated 5 fF of wiring there and the clock ran
+(duty 55.3 % at tt/25 C, ``oscillate`` on the schematic), but the extracted
+node carries 56 fF of wiring, as the output runs along all four comparator
+and buffer rows. Slewing from 0.02 to 1.1 V and back, the output could reach
+neither rail, and its level crept up by charge balance until, after 19
+cycles, it no longer crossed the buffer's trip and CLK stuck high (the same
+run on the extracted core). Four mirror units now feed IBC, 5 nA, which
+doubles every current of the comparator and the buffer and keeps the
+comparator's +/-10 mV of hysteresis: the output swings rail to rail and the
+duty is 51.6 % in a scratch run of the same deck with two more IBC units.
+Shorter output wiring, with the output's devices at the spine end of each
+row, would lower the current needed; it is not drawn yet.

@@ -43,7 +43,7 @@ def clock(time, signal, level, cycles):
     return 1.0 / period, 100.0 * np.mean(high) / period, rises
 
 
-def window_stats(time, signal, edges, span):
+def per_cycle(time, signal, edges):
     """Mean and half peak-to-peak of signal in each cycle between successive edges."""
     means, amplitudes = [], []
     for start, stop in zip(edges[:-1], edges[1:]):
@@ -53,7 +53,21 @@ def window_stats(time, signal, edges, span):
         t, v = time[inside], signal[inside]
         means.append(np.trapezoid(v, t) / (t[-1] - t[0]))
         amplitudes.append(0.5 * (v.max() - v.min()))
-    means, amplitudes = np.array(means), np.array(amplitudes)
+    return np.array(means), np.array(amplitudes)
+
+
+def growth(amplitudes):
+    """Relative growth of an amplitude per cycle, from a straight-line fit."""
+    amplitudes = np.asarray(amplitudes, float)
+    if amplitudes.size < 4 or np.any(amplitudes <= 0):
+        raise MeasurementError("growth needs at least 4 positive cycle amplitudes")
+    slope = np.polyfit(np.arange(amplitudes.size), amplitudes, 1)[0]
+    return slope / np.mean(amplitudes)
+
+
+def window_stats(time, signal, edges, span):
+    """Mean and drift of the cycle means, and mean and relative drift of the cycle amplitudes."""
+    means, amplitudes = per_cycle(time, signal, edges)
     if means.size < 2 * span:
         raise MeasurementError(f"{means.size} cycles, {2 * span} needed")
     mean_drift = np.mean(means[-span:]) - np.mean(means[:span])

@@ -10,6 +10,9 @@ SETTLE_CYCLES = 10
 CYCLES = 100
 DRIFT_SPAN = 10
 PROBE_CYCLES = 12
+GROWTH_CYCLES = 24
+GROWTH_FROM = 8
+AMPLITUDE_STEP = 1.2
 SPLIT_DRIFT_LIMIT = 0.5e-3
 SWING_DRIFT_LIMIT = 0.01
 # trapezoidal phase error (omega h)^2/12 is 0.37 ppm here
@@ -26,10 +29,9 @@ def corner():
         raise spice.SimulationError("SIGNOFF_VDD or SIGNOFF_VLOGIC missing") from error
 
 
-def preamble(title, vdd, vlogic):
+def preamble(title, vdd, vlogic, *extra):
     return [f"* {title}", *spice.header_lines(),
-            *spice.project_includes("spice/frisk_core.spice", "spice/frisk_tick.spice",
-                                    "benches/fixtures.spice"),
+            *spice.project_includes("spice/frisk_tick.spice", "benches/fixtures.spice", *extra),
             ".option gmin=1e-15 itl1=100000",
             f"vddo vddo 0 {vdd}", f"vddl vddl 0 {vlogic}"]
 
@@ -72,8 +74,10 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
     amplitude's centre and 10 mV either side; returns, for each amplitude, the mean and
     in-phase output current and VS at the three levels. The comparator's gates add only
     quadrature current and the pseudo-resistor picoamperes, and both, with their nearly
-    floating nodes, stall the operating point of so many copies at 0 C, so both are left out."""
-    lines = preamble("large-signal block run", vdd, vlogic)
+    floating nodes, stall the operating point of so many copies at 0 C, so both are left out.
+    The drawn core holds no amplifier alone, so these are the schematic's amplifier and mirror."""
+    lines = preamble("large-signal block run", vdd, vlogic, "spice/frisk_amp.spice",
+                     "spice/frisk_mirror.spice")
     stop = 10 * PERIOD
     names = []
     for i, (amplitude, center) in enumerate(zip(AMPLITUDES, centers)):
@@ -82,7 +86,7 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
             names.append(n)
             lines += [f"xref{n} iref{n} 0 reference",
                       f"xmirror{n} vddo iref{n} vs{n} ibc{n} ipr{n} 0 frisk_mirror",
-                      f"xamp{n} vddo vs{n} in{n} out{n} 0 frisk_amp",
+                      f"xamp{n} iref{n} vs{n} in{n} out{n} 0 frisk_amp",
                       f"vin{n} in{n} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
                       f"vout{n} out{n} 0 sin({center + offset} {-amplitude * ratio} "
                       f"{network.F_TARGET})"]
@@ -217,28 +221,57 @@ def pin_levels(table, first, last):
             measure.average(time, table["v(xout)"], start, stop))
 
 
-def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level):
+def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level):
+    """Pin, VS and plate levels and the kick for a release at the bottom of XIN's swing,
+    the plates offset by as much as each pin's mean is expected to differ from its release."""
+    ratio = abs(network.pin_ratio(y))
+    return {"charge": kick(y, amplitude) + xout - xin + expected_in - expected_out,
+            "xin": xin, "xout": xout, "vs": supply,
+            "plate_in": plate_level(amplitude) + xin - expected_in,
+            "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
+
+
+def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
+    """Amplitude at which the envelope neither grows nor shrinks, from the growth rates of
+    two short runs released at the describing-function amplitude and AMPLITUDE_STEP above.
+    The envelope settles over thousands of cycles, so a window started at the
+    describing-function amplitude would still be growing."""
+    rates = []
+    for k, trial in enumerate((amplitude, amplitude * AMPLITUDE_STEP)):
+        xout = level + abs(network.pin_ratio(y)) * trial
+        start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level)
+        table = run_macro(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES * PERIOD,
+                          step, "v(xin) v(xout)")
+        time = table["time"]
+        edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
+        edges = edges[edges >= GROWTH_FROM * PERIOD]
+        _, swings = measure.per_cycle(time, table["v(xin)"], edges)
+        rates.append(measure.growth(swings))
+        print(f"probe{k}_growth_pct = {rates[-1] * CYCLES * 100:.4g}")
+    (low, high), (rate_low, rate_high) = (amplitude, amplitude * AMPLITUDE_STEP), rates
+    if rate_low == rate_high:
+        raise measure.MeasurementError("the two probes grow alike, so no zero-growth amplitude")
+    zero = low - rate_low * (high - low) / (rate_high - rate_low)
+    if not 0.5 * low <= zero <= 2 * high:
+        raise measure.MeasurementError(f"zero-growth amplitude {zero * 1e3:.1f} mV lies far "
+                                       f"outside the probes ({low * 1e3:.1f}, {high * 1e3:.1f} mV)")
+    return zero
+
+
+def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
     """Start state whose XIN and XOUT means agree, so the pseudo-resistor carries no
     mean current, with the off bank plates balanced.
 
     XIN floats on the pseudo-resistor and its mean after release differs from the
     released level; two short runs, XIN released 5 mV apart, give that offset and the
     amplifier's large-signal response, from which one Newton step sets the level."""
-    ratio = abs(network.pin_ratio(y))
-    xout = level + ratio * amplitude
-
-    def start(xin, expected_in, expected_out):
-        return {"charge": kick(y, amplitude) + xout - xin + expected_in - expected_out,
-                "xin": xin, "xout": xout, "vs": supply,
-                "plate_in": plate_level(amplitude) + xin - expected_in,
-                "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
-
+    xout = level + abs(network.pin_ratio(y)) * amplitude
     probes = []
     for shift in (0.0, 0.005):
         xin = level - amplitude + shift
-        table = run_macro(folder, f"probe{len(probes)}", vdd, vlogic,
-                          start(xin, level + shift, level), PROBE_CYCLES * PERIOD, STEP,
-                          "v(xin) v(xout)")
+        start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level)
+        table = run_macro(folder, f"probe{len(probes)}", vdd, vlogic, start,
+                          PROBE_CYCLES * PERIOD, step, "v(xin) v(xout)")
         probes.append((xin, *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
     (x0, in0, out0), (x1, in1, out1) = probes
     slope = ((in1 - out1) - (in0 - out0)) / (x1 - x0)
@@ -247,7 +280,7 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level)
     xin = x0 - (in0 - out0) / slope
     expected_in = in0 + (in1 - in0) / (x1 - x0) * (xin - x0)
     expected_out = out0 + (out1 - out0) / (x1 - x0) * (xin - x0)
-    return start(xin, expected_in, expected_out)
+    return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level)
 
 
 def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES):
@@ -272,21 +305,28 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES):
             "swing": swing, "swing_drift": swing_drift, "powers": powers}
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, vlogic = corner()
+def steady_start(folder, vdd, vlogic, step=STEP):
+    """The release state of the steady oscillation at code 32, printing the figures found on the way."""
     y, vin_op = small_signal(folder, vdd, vlogic)
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
     states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
     amplitude, level, supply = steady_state(y, states)
-    print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
+    print(f"describing_amplitude_mv = {amplitude * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
-    start = settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level)
+    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
+    print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
+    return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd, vlogic = corner()
+    start = steady_start(folder, vdd, vlogic)
     result = transient(folder, vdd, vlogic, start)
     print(f"amplitude_mv = {result['swing'] * 1e3:.4g}")
     print(f"split_mv = {result['split'] * 1e3:.4g}")
     print(f"split_drift_mv = {result['split_drift'] * 1e3:.4g}")
-    print(f"amplitude_drift_pct = {result['swing_drift'] * 100:.4g}")
+    print(f"growth_pct = {result['swing_drift'] * 100:.4g}")
     for name, value in result["powers"].items():
         print(f"power_{name}_nw = {value * 1e9:.4g}")
     offset_ppm = (result["frequency"] / network.F_TARGET - 1) * 1e6

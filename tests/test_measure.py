@@ -96,3 +96,25 @@ def test_average_needs_samples():
     time = np.linspace(0, 1, 10)
     with pytest.raises(measure.MeasurementError):
         measure.average(time, time, 2.0, 3.0)
+
+
+def test_per_cycle_mean_and_amplitude_of_an_offset_sine():
+    time = np.linspace(0, 4e-3, 40001)
+    signal = 0.2 + 0.1 * np.sin(2 * np.pi * 1e3 * time)
+    edges = np.array([0.25e-3, 1.25e-3, 2.25e-3, 3.25e-3])
+    means, amplitudes = measure.per_cycle(time, signal, edges)
+    assert np.allclose(means, 0.2, atol=1e-4)
+    assert np.allclose(amplitudes, 0.1, atol=1e-4)
+
+
+def test_growth_per_cycle_of_a_ramp():
+    amplitudes = 0.1 * (1 + 0.01 * np.arange(20))
+    assert measure.growth(amplitudes) == pytest.approx(0.01 / 1.095, rel=1e-6)
+    assert measure.growth(np.full(10, 0.1)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_growth_needs_four_positive_amplitudes():
+    with pytest.raises(measure.MeasurementError):
+        measure.growth([0.1, 0.1, 0.1])
+    with pytest.raises(measure.MeasurementError):
+        measure.growth([0.1, 0.1, -0.1, 0.1])

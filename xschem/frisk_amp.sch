@@ -4,28 +4,28 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=VDDO}
+C {iopin.sym} -200 -300 0 0 {name=p1 lab=NW}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=VS}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=XIN}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=XOUT}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 W=100 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=14.5 as=21.75 pd=101.16 ps=151.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {outer, a third of the inner stack; wide for a low vs} -60 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 W=50 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {outer, a third of the inner stack} -60 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VS}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=XIN}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=P}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MP0 W=300 L=1 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=43.5 as=50.75 pd=303.48 ps=354.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {inner, 12 units of 25/1; well on vddo compresses the vs spread} -60 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=NW}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MP0 W=150 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {inner, 6 units of 25/1; wells on iref track the pmos threshold, so vs fits at ss 0 C and ff 70 C} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=P}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=XIN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=XOUT}
-C {lab_pin.sym} 20 100 0 1 {name=l8 lab=VDDO}
+C {lab_pin.sym} 20 100 0 1 {name=l8 lab=NW}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN0 W=270 L=1 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=39.15 as=43.5 pd=275.22 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {inner, 18 units of 15/1: wide nmos lowers vs for mirror headroom at 0.55 V} -60 250 0 0 0.2 0.2 {}
+T {inner, 18 units of 15/1: wide nmos lowers vs for mirror headroom; 1 um keeps the gain at 70 C} -60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=XOUT}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=XIN}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=N}
@@ -50,7 +50,7 @@ T {feedback; regular vt pmos is far weaker than the lvt stack} 340 50 0 0 0.2 0.
 C {lab_pin.sym} 420 70 0 1 {name=l21 lab=P}
 C {lab_pin.sym} 380 100 0 0 {name=l22 lab=XOUT}
 C {lab_pin.sym} 420 130 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 420 100 0 1 {name=l24 lab=VDDO}
+C {lab_pin.sym} 420 100 0 1 {name=l24 lab=NW}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=C1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 70 0 1 {name=l25 lab=VS}
 C {lab_pin.sym} 800 130 0 1 {name=l26 lab=VSS}

@@ -10,9 +10,9 @@ C {iopin.sym} -200 -260 0 0 {name=p3 lab=IBC}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=IN}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=OUT}
 T {limits about 80, 160, 330 and 800 nA at tt with the drain at mid-rail. The starved side alternates, so every node is held with ibc at zero} -200 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNBP W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNBP W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {one finger of the ibc diode: about 0.65 nA} -60 250 0 0 0.2 0.2 {}
+T {a finger of the ibc diode at twice its length: with ibc at 5 nA, about the bias that one finger gave at 2.5 nA} -60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=IBC}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}

@@ -67,15 +67,15 @@ C {lab_pin.sym} 920 470 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 880 500 0 0 {name=l30 lab=left}
 C {lab_pin.sym} 920 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {right diode, small for speed} 1140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MN2 W=2.5 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {right diode, 6.25 um2: sized with the hysteresis so both edges lag alike} 1140 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 170 0 1 {name=l33 lab=right}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=right}
 C {lab_pin.sym} 1220 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN4 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN4 W=5 L=2.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {two fingers of mn2: gain 2} 1440 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 170 0 1 {name=l37 lab=upper}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=right}
@@ -95,6 +95,35 @@ C {lab_pin.sym} 1820 -230 0 1 {name=l45 lab=VDDL}
 C {lab_pin.sym} 1780 -200 0 0 {name=l46 lab=upper}
 C {lab_pin.sym} 1820 -170 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 1820 -200 0 1 {name=l48 lab=VDDL}
+T {hysteresis: out switches one unit into left when low and two out of upper when high, so each edge needs about a unit of tail imbalance (+/-10 mV) and out rests at a rail when the crystal is still; each edge path carries its own extra current, so both edges slow alike} 2000 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPU W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {one unit finger into left while out is low: mn5 doubles it, so it matches mnu} 2040 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -230 0 1 {name=l69 lab=VDDL}
+C {lab_pin.sym} 2080 -200 0 0 {name=l70 lab=pbias}
+C {lab_pin.sym} 2120 -170 0 1 {name=l71 lab=hp}
+C {lab_pin.sym} 2120 -200 0 1 {name=l72 lab=VDDL}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=MPH W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {switch, small to load out little; standard vt, as an lvt one leaks enough at ff 70 C to cancel the sink while out is high} 2340 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 -230 0 1 {name=l73 lab=hp}
+C {lab_pin.sym} 2380 -200 0 0 {name=l74 lab=OUT}
+C {lab_pin.sym} 2420 -170 0 1 {name=l75 lab=left}
+C {lab_pin.sym} 2420 -200 0 1 {name=l76 lab=VDDL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=MNH W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {switch, lvt so that out snaps within about 0.2 V of the low rail, below the buffer's trip region} 2340 250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 170 0 1 {name=l77 lab=upper}
+C {lab_pin.sym} 2380 200 0 0 {name=l78 lab=OUT}
+C {lab_pin.sym} 2420 230 0 1 {name=l79 lab=hn}
+C {lab_pin.sym} 2420 200 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 500 0 0 {name=MNU W=4 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {two fingers of the ibc diode, drawn from upper while out is high} 2340 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 470 0 1 {name=l81 lab=hn}
+C {lab_pin.sym} 2380 500 0 0 {name=l82 lab=IBC}
+C {lab_pin.sym} 2420 530 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2420 500 0 1 {name=l84 lab=VSS}
 T {idle detector: leak holds idle high when ibc is zero, mnd pulls it low once ibc flows} 0 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MNQ W=16 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0}

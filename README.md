@@ -24,9 +24,15 @@ load capacitance.
  TRIM[5:0] -> frisk_capbank on XIN            frisk_capbank on XOUT
 ```
 
-The first cut is drawn as schematics only; no block has a layout yet. The
-datasheet (doc/datasheet.rst) gives ports, sizes and every figure with the run
-that made it.
+The leaf cells are xschem schematics. The core (amplifier with its CVS,
+mirror, pseudo-resistor, comparator and buffer) is drawn by one Magic script,
+`layout/frisk_core.tcl` (`make layout`), and every bench simulates its
+extracted netlist (capacitance only); the two trim banks and the fixed load
+MIMs are not drawn yet and enter as schematics. The datasheet
+(doc/datasheet.rst) gives ports, sizes and every figure with the run that made
+it.
+
+![frisk_core layout](doc/frisk_core.png)
 
 ## Results
 
@@ -68,7 +74,12 @@ means every failure is listed in `signoff/pending`, which CI prints.
 
 Other targets: `make netlist` (xschem to spice/), `make test` (pytest),
 `make survey` (the device survey), `make blocks` (the comparator, buffer and
-bank block benches).
+bank block benches), `make layout` (the core's GDS, which `make check` builds
+first) and `make layout-png` (doc/frisk_core.png, through KLayout's Python
+module in `PYTHON_EXE`). The runs outside CI, whose results the design review
+records, are `make crossings`, `make powerup`, `make trimchange`,
+`make hysteresis-vs`, `make step-halved` and `make window-later` (all of them:
+`make runs`); their configurations and decks are in benches/runs/.
 
 ## Layout of the repository
 
@@ -76,8 +87,9 @@ bank block benches).
 |---|---|
 | xschem/ | leaf schematics, `gen_capbank.py` and the bank it writes, xschemrc |
 | spice/ | frisk_core.spice, frisk_tick.spice (hand-written), netlists from xschem |
-| benches/ | ngspice decks and fixtures |
-| frisk_tick/ | measurement code and the oscillate and jitter command benches |
-| tests/ | pytest |
+| layout/ | the core's Magic script and the PNG plot script |
+| benches/ | ngspice decks, fixtures, the post script that fails a run on a transient operating point, and runs/ for the runs outside CI |
+| frisk_tick/ | measurement code, the oscillate and jitter command benches, and the long and halved-step oscillate runs |
+| tests/ | pytest, its cases, and the planted faults (patches) |
 | signoff/ | configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, device survey, design failures |
