@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test check signoff demo survey blocks layout layout-png clean \
-	runs crossings powerup trimchange hysteresis-vs step-halved window-later
+	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later
 
 all: netlist
 
@@ -67,6 +67,11 @@ layout-png: layout
 # runs outside CI, recorded in the design review; each worker has its own run folder
 RUNS = build/runs
 SIM = signoff sim --samples 0
+
+# benches with figures beside the rows and no row of their own: pin load and idle logic rail
+figures: layout
+	for bench in load idle; do \
+	  $(SIM) signoff/frisk_tick.toml $$bench -j 3 --out $(RUNS)/$$bench || exit 1; done
 runs: crossings powerup trimchange hysteresis-vs step-halved window-later
 
 crossings: layout

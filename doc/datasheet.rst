@@ -100,56 +100,60 @@ capacitor over the comparator.
 Results
 -------
 
+Figures from the CI run of ``make check`` on a clean clone (``signoff run``,
+extracted core) unless another run is named.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Bench, points
+     - Run
    * - start-up margin at code 63
-     - 3.55 / 3.17 Rm at tt 25 / 70 C; 2.04 Rm at ss 0 C on 0.55 V
-     - ``negres``
+     - 3.52 Rm worst at tt; 3.07 Rm worst at 0.55 V over the corners;
+       2.95 Rm worst of 40 mismatch samples a corner
+     - ``negres`` (CI)
    * - hysteresis at the bias
-     - at most 0.03 mV at every corner, 0 and 70 C, which is the lag of the
-       2 mV/s input ramp
-     - ``hysteresis``
-   * - Gm and intrinsic gain
-     - 355 nS and 173 at tt 0 C; 232 nS at ss 0 C; gain 11 at ff 70 C
-     - ``hysteresis``
+     - at most 0.027 mV; at most 0.004 mV with VS 50 mV higher (schematic)
+     - ``hysteresis`` (CI); ``make hysteresis-vs``
    * - bias settling from power-up
-     - 1.1 ms at tt 0 C, 43 ms at ff 0 C
-     - ``startup``
+     - 1.9 ms worst; within 2.9 ms of a reference 10 ms late
+     - ``startup`` (CI); ``make powerup``
    * - supply pushing, worst code
-     - 4.6 ppm at tt 0 C, 2.8 ppm at tt 70 C; no figure at ss 0 C
-     - ``pushing``
+     - 4.68 ppm (ss 0 C, code 0)
+     - ``pushing`` (CI)
    * - lowest sustaining rail
-     - 0.34 V at tt
-     - ``minrail``
+     - 0.36 V at tt
+     - ``minrail`` (CI)
    * - frequency offset at code 32
-     - -73.8 ppm at tt 25 C; -118.4 to -26.8 ppm over the corners, 0 and 70 C
-     - ``oscillate``
+     - -34.9 ppm at tt 70 C, +5.0 ppm at ff 70 C; no figure at the other
+       five points, where the window drifts past its gate (unjudged -66.8 to
+       +1.1 ppm, -32.4 ppm at tt 25 C)
+     - ``oscillate`` (CI)
    * - duty cycle
-     - 50.7 % at tt 25 C; 48.9 to 52.2 % over the corners
-     - ``oscillate``
+     - 52.0 % at tt 70 C, 49.9 % at ff 70 C (unjudged 53.9 to 58.3 % elsewhere)
+     - ``oscillate`` (CI)
    * - power of the whole macro
-     - 41.5 nW at tt 25 C (8.4 nW VDDO, 33.1 nW VDDL); 30 to 67 nW over the
-       corners
-     - ``oscillate``
-   * - steady amplitude at XIN
-     - 139 mV at tt 25 C; 82 mV (ff 70 C) to 181 mV (ss 0 C)
-     - ``oscillate``
-   * - comparator and buffer
-     - duty 46-51 %, comparator 11.0 nA, input 33 fF at tt
-     - ``make blocks`` (``comp_buf``)
-
-Every figure was taken with the fixed load of this revision and with
-``vntol=1e-10`` in every simulation. The start-up margin under mismatch falls
-to 1.91 Rm at ss 0 C on 0.55 V, below its 2 Rm row, and stands in the pending
-list.
+     - unjudged 89.8 nW at tt 25 C; 144 nW at ff 70 C (133 nW from VDDL)
+     - ``oscillate`` (CI)
+   * - power of the core alone
+     - 78.7 nW at the worst corner
+     - ``core_power`` (CI, frisk_core)
+   * - pin load at code 32
+     - C1 3.89 pF, C2 2.95 pF, 142 fF between the pins at tt; small-signal
+       offset +8.5 ppm (tt), -36.6 ppm (ss), +42.7 ppm (ff)
+     - ``make figures`` (``load``)
+   * - logic rail with no swing
+     - 54.9 nW at tt, 43.8 nW at ss, 70.7 nW at ff
+     - ``make figures`` (``idle``)
+   * - period jitter estimate (stretch)
+     - 1.21 ns at tt, from .noise at the bias
+     - ``jitter`` (CI)
 
 Procedure
 ---------
 
-The trim procedure and the model are not built yet. The tester must set the
-code before VDDO rises, or wait for the bias to settle after a change; that
-settling time is not measured yet.
+The trim procedure and the model are not built yet. After a code change the
+bias returns within 0.2 mV in 0.11 ms, but the crystal's envelope settles with
+2Lm/Rm = 0.26 s (computed, not simulated), so the tester waits 1.3 s before
+measuring (``make trimchange``).

@@ -242,3 +242,16 @@ comparator's +/-10 mV of hysteresis: the output swings rail to rail and the
 duty is 51.6 % in a scratch run of the same deck with two more IBC units.
 Shorter output wiring, with the output's devices at the spine end of each
 row, would lower the current needed; it is not drawn yet.
+
+Oscillate window drifting after the comparator's bias doubled
+-------------------------------------------------------------
+With the comparator and buffer at 5 nA, mean(XIN - XOUT) drifts 0.93 mV over
+the tt/25 C window, 1.14 mV at ss/70 C and 1.17 mV at ff/0 C, against the
+bench's 0.5 mV gate, so those points give no frequency, duty or power
+(``signoff sim ... oscillate`` on the extracted core; unjudged -32.4, -66.8 and
++1.1 ppm). In an earlier run at tt/70 C the drift was linear over the whole
+window, about 2.6 pA into XIN, which points to a slow DC balance that the
+start state's 12-cycle probes do not see, most likely the comparator's input
+kickback, which grew with its bias. Not repaired yet: longer probes, or a
+start state that fits the drift of a longer probe, are the next attempts. The
+rows stand in the pending list.

@@ -48,8 +48,8 @@ where it is used, and ``signoff/pending`` holds what is still open.
        level the ramp reads 0.0028, 0.0039 and 0.0006 mV at tt, ss/0 C and
        ff/70 C (``make hysteresis-vs``, schematic, as the amplifier is
        reached alone).
-     - ``no_hysteresis`` at every corner, 0 and 70 C; ``make hysteresis-
-       vs``.
+     - ``no_hysteresis`` at every corner, 0 and 70 C; ``make
+       hysteresis-vs``.
    * - 4
      - Pseudo-resistor wells on a rail let leakage and gmin set the XIN
        bias.
@@ -70,7 +70,10 @@ where it is used, and ``signoff/pending`` holds what is still open.
        that amplitude and 1.2 times it, and the window starts at the
        interpolated zero-growth amplitude. The transient gives no figure if
        mean(XIN - XOUT) drifts by more than 0.5 mV or the amplitude by more
-       than 1 % over the window. HALVED
+       than 1 % over the window. The run with the step halved and the
+       window doubled (``make step-halved``) is built; its first try
+       stopped at the one-hour ngspice limit with the cores shared, so it
+       has no result yet (pending).
      - ``oscillate`` at all seven points prints both probes' growth, the
        start amplitude and the window's growth; ``make step-halved``.
    * - 6
@@ -115,8 +118,12 @@ where it is used, and ``signoff/pending`` holds what is still open.
    * - 10
      - The power table exceeded its own target.
      - low
-     - Budget 55 nW; the power row prints each rail.
-     - ``power``.
+     - Budget 55 nW; the power row prints each rail. With the comparator
+       and buffer at 5 nA the macro draws 89.8 nW at tt/25 C (unjudged, as
+       that window failed its drift gate) and 144 nW at ff/70 C, 133 nW of
+       it from VDDL (``signoff sim ... oscillate``, extracted): over the
+       budget, under the 150 nW row.
+     - ``power`` (pending at tt/25 C).
    * - 11
      - The fixed load is oversized: C1 4.33 pF, C2 3.82 pF and 92 fF
        between the pins at tt, code 32, so the clock sits at -72 ppm at tt
@@ -125,20 +132,25 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - The fixed MIMs were re-centred from the pin admittance of the
        extracted core, with the pin-to-pin capacitance counted in C0, and
        split toward XIN to lower pushing (20.5 um on XIN, 23 um on XOUT).
-       C1, C2 and C12 at code 32 are LOADTT at tt, LOADSS at ss and LOADFF
-       at ff (``load``, extracted core).
-     - ``load`` at every corner; ``clock_typ`` and ``clock_corners``; the
-       trim range about code 32 comes with the model (pending).
+       At code 32, C1, C2 and C12 are 3.89 pF, 2.95 pF and 142 fF at tt,
+       with a small-signal frequency of +8.5 ppm; -36.6 ppm at ss and +42.7
+       ppm at ff (``load``, extracted core). The tt oscillate transient
+       sits about 40 ppm lower (-32.4 ppm, unjudged), outside the aim of
+       +/-20 ppm, and is pending.
+     - ``load`` at every corner (``make figures``); ``clock_typ`` and
+       ``clock_corners``; the trim range about code 32 comes with the model
+       (pending).
    * - 12
      - With XIN equal to XOUT the comparator output rests inside the
        buffer's first trip region: 103 nW from VDDL at ff/70 C, 468 nW at
        -1 mV of input.
      - high
      - Two bias currents switched by the comparator's output give it about
-       +/-10 mV of hysteresis, so with no swing it rests at a rail. I(VDDL)
-       with XIN equal to XOUT is IDLE (``idle``, extracted, IBC 5 nA).
-     - ``idle`` at every corner: XIN - XOUT stepped by 0.5 mV over +/-30 mV
-       and back, I(VDDL) and CLK at rest.
+       +/-10 mV of hysteresis, so with no swing it rests at a rail. With
+       XIN equal to XOUT and IBC at 5 nA, VDDL draws 54.9 nW at tt, 43.8 nW
+       at ss and 70.7 nW at ff (``make figures``, extracted).
+     - ``idle`` at every corner (``make figures``): XIN - XOUT stepped by
+       0.5 mV over +/-30 mV and back, I(VDDL) and CLK at rest.
    * - 13
      - The start-up margin under mismatch was signed off at typical only;
        two samples at ss/0 C on 0.55 V gave 1.99 Rm.
@@ -170,7 +182,13 @@ where it is used, and ``signoff/pending`` holds what is still open.
        ``vntol`` of 1 uV, whose charge error integrates on XIN.
      - high
      - ``vntol=1e-10`` in every simulation, and the window starts at the
-       zero-growth amplitude (finding 5). LATER
+       zero-growth amplitude (finding 5). The long run (``make
+       window-later``), a window and one 1000 cycles later, is built; its
+       first try stopped at the one-hour ngspice limit with the cores
+       shared, so it has no result yet (pending). On the extracted core
+       with the comparator at 5 nA the window at tt/25 C, ss/70 C and ff/0
+       C drifts 0.9-1.2 mV, past the 0.5 mV gate, so those points give no
+       figure (``signoff sim ... oscillate``; pending).
      - ``oscillate``'s drift and growth figures at all seven points; ``make
        window-later``.
    * - 17

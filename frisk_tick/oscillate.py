@@ -193,7 +193,7 @@ def kick(y, amplitude):
     return abs(motional) / (omega * network.CM)
 
 
-def run_macro(folder, name, vdd, vlogic, start, stop, step, saved):
+def run_macro(folder, name, vdd, vlogic, start, stop, step, saved, timeout=3600):
     """The whole macro at code 32, its crystal released from `start` (pin and plate
     voltages at the bottom of XIN's swing, with Cm charged)."""
     lines = preamble("oscillation at code 32", vdd, vlogic) + macro(32, vlogic) + [
@@ -209,7 +209,7 @@ def run_macro(folder, name, vdd, vlogic, start, stop, step, saved):
               f"tran {step} {stop} 0 {step}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"wrdata {name}.txt {saved}", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, name, timeout=3600)
+    spice.run("\n".join(lines) + "\n", folder, name, timeout=timeout)
     return spice.read_table(Path(folder) / f"{name}.txt")
 
 
@@ -283,13 +283,13 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level)
 
 
-def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES):
+def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600):
     """Frequency, duty, drift and power over `cycles` periods after SETTLE_CYCLES."""
     step = step or STEP
     stop = (SETTLE_CYCLES + cycles + 2) * PERIOD
     trims = " ".join(f"i(v.xtrim.v{k})" for k in range(6))
     table = run_macro(folder, "oscillate", vdd, vlogic, start, stop, step,
-                      f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}")
+                      f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}", timeout)
     time = table["time"]
     frequency, duty, rises = measure.clock(time, table["v(clk)"], vlogic / 2, cycles)
     split, split_drift, _, _ = measure.window_stats(time, table["v(xin)"] - table["v(xout)"],

@@ -17,7 +17,9 @@ def halved(folder, vdd, vlogic):
     """The oscillate run with the step halved and the window doubled."""
     step = oscillate.STEP / 2
     start = oscillate.steady_start(folder, vdd, vlogic, step)
-    result = oscillate.transient(folder, vdd, vlogic, start, step, 2 * oscillate.CYCLES)
+    # four times the steps of the oscillate window
+    result = oscillate.transient(folder, vdd, vlogic, start, step, 2 * oscillate.CYCLES,
+                                 timeout=4 * 3600)
     print(f"amplitude_mv = {result['swing'] * 1e3:.4g}")
     print(f"split_drift_mv = {result['split_drift'] * 1e3:.4g}")
     print(f"growth_pct = {result['swing_drift'] * 100:.4g}")
@@ -30,8 +32,9 @@ def later(folder, vdd, vlogic):
     start = oscillate.steady_start(folder, vdd, vlogic)
     cycles, settle = oscillate.CYCLES, oscillate.SETTLE_CYCLES
     stop = (settle + cycles + LATER + 2) * oscillate.PERIOD
+    # ten oscillate windows in one run
     table = oscillate.run_macro(folder, "later", vdd, vlogic, start, stop, oscillate.STEP,
-                                "v(clk) v(xin)")
+                                "v(clk) v(xin)", timeout=10 * 3600)
     time, clk, xin = table["time"], table["v(clk)"], table["v(xin)"]
     first = time <= (settle + cycles + 1.5) * oscillate.PERIOD
     results = {}

@@ -36,31 +36,33 @@ it.
 
 ## Results
 
-Schematic figures from the project's benches, as `signoff run` printed them in
-the CI run of `make check` on a clean clone of this revision's circuits and
-benches, with an empty HOME (665 s on 8 cores). Every
-simulation runs with `vntol=1e-10`. Rows not met, or not measured, stand in
-`signoff/pending`.
+Figures from the CI run of `make check` on a clean clone, with an empty HOME
+(57 min on 8 cores, while two long runs shared the cores), on the extracted
+core (`signoff run signoff/frisk_tick.toml`). Every simulation runs with
+`vntol=1e-10`. Rows not met, or not measured, stand in `signoff/pending`. In
+that run the planted pseudo-resistor fault ended as a run with no value, not
+a failing item, so the verdict was SIGNOFF FAIL on the faults check; its
+pending row was added afterwards, and the configuration was not run again.
 
-| row | limit | figure (schematic) | bench and points |
+| row | limit | figure (extracted core) | bench and points |
 |---|---|---|---|
-| startup_margin_typ | at least 3 Rm | 3.55 Rm at 25 C, 3.17 Rm at 70 C | negres, tt, 0/25/70 C |
-| startup_margin_corners | at least 2 Rm | 2.04 Rm worst, ss 0 C | negres, every corner at 0.55 V |
-| startup_margin_mismatch | at least 2 Rm | 1.91 Rm worst, ss 0 C (11 of 40 samples below); 2.82 Rm worst at tt, 3.17 Rm at ff | negres, 40 samples at every corner, 0.55 V, 0 and 70 C |
-| no_hysteresis | at most 1 mV | 0.03 mV worst (ss 0 C), the ramp's own lag | hysteresis, every corner |
-| bias_startup | at most 5 s | 43 ms worst, ff 0 C | startup, every corner |
-| pushing | at most 5 ppm | 4.6 ppm worst of five points (tt 0 C); no figure at ss 0 C | pushing, every corner |
-| clock_typ | +/-100 ppm | -73.8 ppm | oscillate, tt 25 C |
-| power | at most 150 nW | 41.5 nW (8.4 nW VDDO, 33.1 nW VDDL) | oscillate, tt 25 C |
-| clock_corners | +/-200 ppm | -118.4 ppm worst, ss 70 C; -26.8 ppm at ff 0 C | oscillate, every corner |
-| duty | 40-60 % | 48.9 % (ff 70 C) to 52.2 % (ss 0 C) | oscillate, every corner |
-| min_rail (stretch) | at most 0.45 V | 0.34 V | minrail, tt |
+| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C |
+| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V |
+| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
+| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner |
+| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner |
+| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner |
+| clock_typ | +/-100 ppm | no figure: window drift 0.93 mV (unjudged -32.4 ppm) | oscillate, tt 25 C |
+| power | at most 150 nW | no figure, same window (unjudged 89.8 nW) | oscillate, tt 25 C |
+| clock_corners | +/-200 ppm | -34.9 ppm (tt 70 C), +5.0 ppm (ff 70 C); no figure at the other four points | oscillate, every corner |
+| duty | 40-60 % | 52.0 % (tt 70 C), 49.9 % (ff 70 C); no figure at the other four points | oscillate, every corner |
+| min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
+| jitter (stretch) | none | 1.21 ns | jitter, tt |
 
-Over each oscillate window the mean of XIN - XOUT moves by at most 0.42 mV and
-the amplitude by at most 0.85 %, inside the bench's 0.5 mV and 1 % gates. The
-clock sits 74 to 118 ppm low at code 32 because the fixed load is still
-oversized (see the design review), which the trim range must absorb until it is
-re-centred.
+The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
+planted layout fault and its power row. The window's drift past its gate
+came when the comparator's bias was doubled to make its drawn output swing;
+the design failures note it.
 
 ## Commands
 
