@@ -26,7 +26,8 @@ let drift = abs(op2.v(xin) - op1.v(xin))
 let viref = op1.v(iref)
 let z = v(xout) - v(xin)
 let rneg = -real(z) / 38.194e3
-print split drift viref
+let split_mv = split * 1e3
+print split_mv drift viref
 if split > 2e-3
   echo "error: xin and xout differ by more than 2 mV at the operating point"
 else

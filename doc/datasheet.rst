@@ -100,8 +100,10 @@ capacitor over the comparator.
 Results
 -------
 
-Figures from the CI run of ``make check`` on a clean clone (``signoff run``,
-extracted core) unless another run is named.
+Figures on the extracted core. "CI" marks the previous CI run of ``make
+check`` on a clean clone (``signoff run``); "sim" marks a ``signoff sim`` run
+of the bench at every point on this tree, made after the free-running
+transients got tighter current tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -125,17 +127,19 @@ extracted core) unless another run is named.
    * - lowest sustaining rail
      - 0.36 V at tt
      - ``minrail`` (CI)
+   * - pins at the operating point, XIN - XOUT
+     - at most 0.033 mV (ss 0 C)
+     - ``negres`` (sim)
    * - frequency offset at code 32
-     - -34.9 ppm at tt 70 C, +5.0 ppm at ff 70 C; no figure at the other
-       five points, where the window drifts past its gate (unjudged -66.8 to
-       +1.1 ppm, -32.4 ppm at tt 25 C)
-     - ``oscillate`` (CI)
+     - -33.3 ppm at tt 25 C; -32.5 and -34.6 ppm at tt 0 and 70 C, -67.7
+       and -68.6 ppm at ss, -0.4 and +4.6 ppm at ff
+     - ``oscillate`` (sim)
    * - duty cycle
-     - 52.0 % at tt 70 C, 49.9 % at ff 70 C (unjudged 53.9 to 58.3 % elsewhere)
-     - ``oscillate`` (CI)
+     - 54.3 % at tt 25 C; 49.9 to 58.1 % over the corners (58.1 % at ss 0 C)
+     - ``oscillate`` (sim)
    * - power of the whole macro
-     - unjudged 89.8 nW at tt 25 C; 144 nW at ff 70 C (133 nW from VDDL)
-     - ``oscillate`` (CI)
+     - 89.5 nW at tt 25 C; 144 nW at ff 70 C (133 nW from VDDL)
+     - ``oscillate`` (sim)
    * - power of the core alone
      - 78.7 nW at the worst corner
      - ``core_power`` (CI, frisk_core)

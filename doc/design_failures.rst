@@ -245,13 +245,83 @@ row, would lower the current needed; it is not drawn yet.
 
 Oscillate window drifting after the comparator's bias doubled
 -------------------------------------------------------------
-With the comparator and buffer at 5 nA, mean(XIN - XOUT) drifts 0.93 mV over
+With the comparator and buffer at 5 nA, mean(XIN - XOUT) drifted 0.93 mV over
 the tt/25 C window, 1.14 mV at ss/70 C and 1.17 mV at ff/0 C, against the
-bench's 0.5 mV gate, so those points give no frequency, duty or power
+bench's 0.5 mV gate, so those points gave no frequency, duty or power
 (``signoff sim ... oscillate`` on the extracted core; unjudged -32.4, -66.8 and
-+1.1 ppm). In an earlier run at tt/70 C the drift was linear over the whole
-window, about 2.6 pA into XIN, which points to a slow DC balance that the
-start state's 12-cycle probes do not see, most likely the comparator's input
-kickback, which grew with its bias. Not repaired yet: longer probes, or a
-start state that fits the drift of a longer probe, are the next attempts. The
-rows stand in the pending list.
++1.1 ppm). It was first taken for comparator kickback. It was numerical again,
+from the current tolerances this time: at every accepted time point ngspice
+leaves an error of up to ``reltol`` times the largest device current plus
+``abstol`` (1 pA by default), and on XIN, which the pseudo-resistor holds with
+femtoamperes, those errors add up. In a scratch run of the pseudo-resistor
+alone, driven by the recorded pin waveforms with the extracted core's
+couplings, the chain carries about 10 fA into XIN, while the drift needed
+about 1 pA.
+
+Re-runs of the same 60-cycle macro transient at tt/25 C from one start state,
+changing only the tolerances (scratch decks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - mean(XIN - XOUT), cycles 20 to 56
+   * - defaults (reltol 1e-3, abstol 1e-12)
+     - +0.01 to +0.49 mV, linear
+   * - ``abstol=1e-15``
+     - -0.12 to +0.06 mV, still creeping
+   * - ``reltol=1e-4``
+     - -0.29 to -0.17 mV
+   * - ``abstol=1e-15 reltol=1e-4``
+     - -0.35 to -0.32 mV, +/-0.04 mV from point to point
+   * - ``abstol=1e-15 reltol=1e-5``
+     - -0.271 to -0.264 mV
+
+With ``abstol=1e-15`` alone the whole ``oscillate`` bench still drifted
+0.63 mV at tt/25 C. Every transient of the free-running macro (the probes and
+the window, and the runs outside CI built on them) now runs with
+``abstol=1e-15 reltol=1e-5``, in the same time.
+The whole bench then drifts at most 0.31 mV over the window at the seven
+points (ff/70 C; 0.02 mV at tt/25 C), and every point gives its figures
+(``signoff sim ... oscillate`` on the extracted core, all corners): -33.3 ppm
+at tt/25 C, from -68.6 to +4.6 ppm over the corners.
+
+Fixed load not re-centred
+-------------------------
+The oscillate transient at tt/25 C and code 32 sits about 40 ppm below the
+small-signal frequency of the pin admittance (``load``): -33.3 ppm against
++8.5 ppm (``signoff sim ... oscillate`` and ``load``). Re-centring code 32
+within +/-20 ppm would take about 0.15 pF off the series load. That raises the
+sensitivity to the pins' capacitance change with the rail, and the pushing row
+at ss/0 C and code 0 fails. Each attempt is ``signoff sim`` of ``load`` (tt,
+code 32) and ``pushing`` (ss/0 C), on the project for the committed load and
+on a scratch copy for the others, with the extracted core and the schematic
+banks and MIMs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed MIMs, XIN and XOUT (um square)
+     - Small-signal offset at tt
+     - Pushing at ss/0 C
+   * - 20.5 and 23 (committed)
+     - +8.5 ppm
+     - 4.68 ppm
+   * - 16.4 and 19.5
+     - +53.3 ppm
+     - 5.92 ppm
+   * - 20.5 and 17.5
+     - +53.3 ppm
+     - 5.56 ppm
+   * - 26 and 12
+     - +73.3 ppm
+     - 5.50 ppm
+   * - 17 and 26
+     - -0.7 ppm
+     - 4.79 ppm
+
+No split of the fixed load moves the frequency up without raising pushing
+past 5 ppm; the pushing row is the specification's and the +/-20 ppm centre is
+the trim plan's aim, so the load stays as it is and the item stays pending. A
+smaller change of the pins' capacitance with the rail (the pMOS gate-to-well
+capacitance on XIN, which follows VDDO through IREF) would free it.

@@ -56,12 +56,15 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - high
      - Every chain well sits on a chain node. Benches run with gmin 1e-15,
        check that the bias moves under 1 mV at gmin 1e-14, and give no
-       figure when XIN and XOUT differ by more than 2 mV. Every plain deck
+       margin when XIN and XOUT differ by more than 2 mV; the project's own
+       row ``pin_split`` holds that split under 2 mV. Every plain deck
        fails its run when ngspice falls back to a transient operating point
        (``benches/oplog.py``, run after each deck).
-     - ``negres``, ``pushing``, ``oscillate`` at every corner; the planted
-       fault ``pseudores_wells_vss`` (wells on VSS in netlist and layout
-       alike) must fail ``startup_margin_typ``.
+     - ``negres`` (``pin_split``), ``pushing``, ``oscillate`` at every
+       corner; the planted fault ``pseudores_wells_vss`` (wells on VSS in
+       netlist and layout alike) must fail ``pin_split``: it splits the pins
+       by 2.4-4.9 mV at tt (``signoff sim ... negres`` on a patched copy,
+       extracted).
    * - 5
      - The oscillate transient starts far from its large-signal bias.
      - high
@@ -71,9 +74,8 @@ where it is used, and ``signoff/pending`` holds what is still open.
        interpolated zero-growth amplitude. The transient gives no figure if
        mean(XIN - XOUT) drifts by more than 0.5 mV or the amplitude by more
        than 1 % over the window. The run with the step halved and the
-       window doubled (``make step-halved``) is built; its first try
-       stopped at the one-hour ngspice limit with the cores shared, so it
-       has no result yet (pending).
+       window doubled (``make step-halved``) is built but has no result
+       yet (pending).
      - ``oscillate`` at all seven points prints both probes' growth, the
        start amplitude and the window's growth; ``make step-halved``.
    * - 6
@@ -119,11 +121,10 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - The power table exceeded its own target.
      - low
      - Budget 55 nW; the power row prints each rail. With the comparator
-       and buffer at 5 nA the macro draws 89.8 nW at tt/25 C (unjudged, as
-       that window failed its drift gate) and 144 nW at ff/70 C, 133 nW of
-       it from VDDL (``signoff sim ... oscillate``, extracted): over the
-       budget, under the 150 nW row.
-     - ``power`` (pending at tt/25 C).
+       and buffer at 5 nA the macro draws 89.5 nW at tt/25 C and 144 nW at
+       ff/70 C, 133 nW of it from VDDL (``signoff sim ... oscillate``,
+       extracted): over the budget, under the 150 nW row.
+     - ``power`` at tt/25 C.
    * - 11
      - The fixed load is oversized: C1 4.33 pF, C2 3.82 pF and 92 fF
        between the pins at tt, code 32, so the clock sits at -72 ppm at tt
@@ -135,8 +136,10 @@ where it is used, and ``signoff/pending`` holds what is still open.
        At code 32, C1, C2 and C12 are 3.89 pF, 2.95 pF and 142 fF at tt,
        with a small-signal frequency of +8.5 ppm; -36.6 ppm at ss and +42.7
        ppm at ff (``load``, extracted core). The tt oscillate transient
-       sits about 40 ppm lower (-32.4 ppm, unjudged), outside the aim of
-       +/-20 ppm, and is pending.
+       sits about 40 ppm lower (-33.3 ppm, ``signoff sim ... oscillate``),
+       outside the aim of +/-20 ppm. Four splits of the fixed MIMs that
+       raise it push pushing at ss/0 C past 5 ppm (design failures), so it
+       is pending.
      - ``load`` at every corner (``make figures``); ``clock_typ`` and
        ``clock_corners``; the trim range about code 32 comes with the model
        (pending).
@@ -185,10 +188,12 @@ where it is used, and ``signoff/pending`` holds what is still open.
        zero-growth amplitude (finding 5). The long run (``make
        window-later``), a window and one 1000 cycles later, is built; its
        first try stopped at the one-hour ngspice limit with the cores
-       shared, so it has no result yet (pending). On the extracted core
-       with the comparator at 5 nA the window at tt/25 C, ss/70 C and ff/0
-       C drifts 0.9-1.2 mV, past the 0.5 mV gate, so those points give no
-       figure (``signoff sim ... oscillate``; pending).
+       shared, so it has no result (pending). A second numerical drift,
+       0.9-1.2 mV at three points once the comparator ran at 5 nA, came
+       from ngspice's current tolerances; the free-running transients now
+       run with ``abstol=1e-15 reltol=1e-5``, and the window drifts at most
+       0.31 mV at the seven points (``signoff sim ... oscillate``,
+       extracted).
      - ``oscillate``'s drift and growth figures at all seven points; ``make
        window-later``.
    * - 17

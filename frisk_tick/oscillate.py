@@ -199,7 +199,10 @@ def run_macro(folder, name, vdd, vlogic, start, stop, step, saved, timeout=3600)
     lines = preamble("oscillation at code 32", vdd, vlogic) + macro(32, vlogic) + [
         "rm xin m1 38.194k", "lm m1 m2 5048.571", f"vkick m2 m3 pwl(0 {-start['charge']} 1u 0)",
         "cm m3 xout 4.68f", "c3 xin xout 1.15p",
-        f".ic v(xin)={start['xin']} v(xout)={start['xout']} v(xdut.xcore.vs)={start['vs']}"]
+        f".ic v(xin)={start['xin']} v(xout)={start['xout']} v(xdut.xcore.vs)={start['vs']}",
+        # the default current tolerances leave picoamperes of error at every step,
+        # which integrate on XIN and drift its mean
+        ".option abstol=1e-15 reltol=1e-5"]
     # off units of code 32, bits 0-4
     for bank in ("in", "out"):
         for bit in range(5):

@@ -16,7 +16,7 @@ load capacitance.
  VDDO 0.55-0.65 V                                    VDDL 1.62-1.98 V
    |                                                    |
  IREF -> frisk_mirror --VS (CVS)--> frisk_amp           |
-          |  IBC 2.5 nA, IPR 50 pA      |     |         |
+          |  IBC 5 nA, IPR 50 pA        |     |         |
           |                     XIN ----+-----+---- XOUT
           |                      |  frisk_pseudores  |
           |                      +--- frisk_comp ----+--> frisk_buf --> CLK
@@ -36,33 +36,37 @@ it.
 
 ## Results
 
-Figures from the CI run of `make check` on a clean clone, with an empty HOME
-(57 min on 8 cores, while two long runs shared the cores), on the extracted
-core (`signoff run signoff/frisk_tick.toml`). Every simulation runs with
-`vntol=1e-10`. Rows not met, or not measured, stand in `signoff/pending`. In
-that run the planted pseudo-resistor fault ended as a run with no value, not
-a failing item, so the verdict was SIGNOFF FAIL on the faults check; its
-pending row was added afterwards, and the configuration was not run again.
+All figures are on the extracted core, with the banks and fixed MIMs as
+schematics. The oscillate rows and `pin_split` come from `signoff sim` runs of
+their benches at every point, after the free-running transients got tighter
+current tolerances (`abstol=1e-15 reltol=1e-5`); the other rows come from the
+previous CI run of `make check` on a clean clone with an empty HOME (57 min on
+8 cores), whose benches this change did not touch. Every simulation runs with
+`vntol=1e-10`. What is not met or not built stands in `signoff/pending`.
 
-| row | limit | figure (extracted core) | bench and points |
+| row | limit | figure | bench and points |
 |---|---|---|---|
-| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C |
-| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V |
-| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
-| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner |
-| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner |
-| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner |
-| clock_typ | +/-100 ppm | no figure: window drift 0.93 mV (unjudged -32.4 ppm) | oscillate, tt 25 C |
-| power | at most 150 nW | no figure, same window (unjudged 89.8 nW) | oscillate, tt 25 C |
-| clock_corners | +/-200 ppm | -34.9 ppm (tt 70 C), +5.0 ppm (ff 70 C); no figure at the other four points | oscillate, every corner |
-| duty | 40-60 % | 52.0 % (tt 70 C), 49.9 % (ff 70 C); no figure at the other four points | oscillate, every corner |
-| min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
-| jitter (stretch) | none | 1.21 ns | jitter, tt |
+| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C (CI) |
+| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V (CI) |
+| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C (CI) |
+| pin_split (project row) | at most 2 mV | 0.033 mV worst (ss 0 C) | negres, every corner, 0 and 70 C (signoff sim) |
+| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner (CI) |
+| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner (CI) |
+| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner (CI) |
+| clock_typ | +/-100 ppm | -33.3 ppm | oscillate, tt 25 C (signoff sim) |
+| power | at most 150 nW | 89.5 nW | oscillate, tt 25 C (signoff sim) |
+| clock_corners | +/-200 ppm | -68.6 to +4.6 ppm | oscillate, every corner, 0 and 70 C (signoff sim) |
+| duty | 40-60 % | 49.9 to 58.1 % (58.1 % at ss 0 C) | oscillate, every corner, 0 and 70 C (signoff sim) |
+| min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt (CI) |
+| jitter (stretch) | none | 1.21 ns | jitter, tt (CI) |
 
 The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
-planted layout fault and its power row. The window's drift past its gate
-came when the comparator's bias was doubled to make its drawn output swing;
-the design failures note it.
+planted layout fault and its power row. The pseudo-resistor fault (wells on
+VSS) splits the pins by 2.4-4.9 mV at tt, which `pin_split` fails
+(`signoff sim ... negres` on a patched copy). The trim rows wait for the
+model; the fixed load is not re-centred, because every split of it that
+raises the tt clock toward 0 ppm pushes the pushing row past 5 ppm (design
+failures).
 
 ## Commands
 
