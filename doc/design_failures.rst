@@ -320,8 +320,8 @@ banks and MIMs:
      - -0.7 ppm
      - 4.79 ppm
 
-No split of the fixed load moves the frequency up without raising pushing
-past 5 ppm; the pushing row is the specification's and the +/-20 ppm centre is
+None of the splits tried moves the frequency up without raising pushing
+past 5 ppm, and the one that lowers pushing also lowers the frequency; the pushing row is the specification's and the +/-20 ppm centre is
 the trim plan's aim, so the load stays as it is and the item stays pending. A
 smaller change of the pins' capacitance with the rail (the pMOS gate-to-well
 capacitance on XIN, which follows VDDO through IREF) would free it.

@@ -137,9 +137,9 @@ where it is used, and ``signoff/pending`` holds what is still open.
        with a small-signal frequency of +8.5 ppm; -36.6 ppm at ss and +42.7
        ppm at ff (``load``, extracted core). The tt oscillate transient
        sits about 40 ppm lower (-33.3 ppm, ``signoff sim ... oscillate``),
-       outside the aim of +/-20 ppm. Four splits of the fixed MIMs that
-       raise it push pushing at ss/0 C past 5 ppm (design failures), so it
-       is pending.
+       outside the aim of +/-20 ppm. The three splits of the fixed MIMs
+       tried that raise it push pushing at ss/0 C past 5 ppm (design
+       failures), so it is pending.
      - ``load`` at every corner (``make figures``); ``clock_typ`` and
        ``clock_corners``; the trim range about code 32 comes with the model
        (pending).

@@ -64,9 +64,9 @@ The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
 planted layout fault and its power row. The pseudo-resistor fault (wells on
 VSS) splits the pins by 2.4-4.9 mV at tt, which `pin_split` fails
 (`signoff sim ... negres` on a patched copy). The trim rows wait for the
-model; the fixed load is not re-centred, because every split of it that
-raises the tt clock toward 0 ppm pushes the pushing row past 5 ppm (design
-failures).
+model; the fixed load is not re-centred, because each of the three splits
+of it tried that raises the tt clock pushes the pushing row past 5 ppm
+(design failures).
 
 ## Commands
 
