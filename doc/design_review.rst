@@ -74,8 +74,11 @@ where it is used, and ``signoff/pending`` holds what is still open.
        interpolated zero-growth amplitude. The transient gives no figure if
        mean(XIN - XOUT) drifts by more than 0.5 mV or the amplitude by more
        than 1 % over the window. The run with the step halved and the
-       window doubled (``make step-halved``) is built but has no result
-       yet (pending).
+       window doubled (``make step-halved``: T/6000, 200 cycles) gives
+       -33.13 ppm and 54.32 % duty at tt/25 C, against -33.33 ppm and
+       54.32 % from the oscillate run at T/3000 and 100 cycles (both
+       ``signoff sim``, extracted): 0.21 ppm apart, with the window's
+       drift -0.013 mV.
      - ``oscillate`` at all seven points prints both probes' growth, the
        start amplitude and the window's growth; ``make step-halved``.
    * - 6
