@@ -325,3 +325,14 @@ past 5 ppm, and the one that lowers pushing also lowers the frequency; the pushi
 the trim plan's aim, so the load stays as it is and the item stays pending. A
 smaller change of the pins' capacitance with the rail (the pMOS gate-to-well
 capacitance on XIN, which follows VDDO through IREF) would free it.
+
+Fault caught only as a run with no value
+----------------------------------------
+The planted pseudo-resistor fault (wells on VSS) first made ``negres`` print an
+error line when the pins split by more than 2 mV. signoff voids a run with an
+error, so the fault read as "no value" and not as a failing item, and the
+faults check failed (CI). ``negres`` now prints ``split_mv`` every time,
+judged by the project's row ``pin_split`` (at most 2 mV), and a split only
+leaves its margin unprinted. With the fault, ``pin_split`` reads 2.40 mV at
+tt/0 C (``signoff sim ... negres`` on a patched copy), and the next CI run's
+faults check passed.
