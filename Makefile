@@ -6,7 +6,7 @@ CELLS = frisk_amp frisk_mirror frisk_pseudores frisk_comp frisk_buf frisk_capban
 NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test check signoff demo survey blocks layout layout-png clean \
+.PHONY: all netlist test check signoff demo survey blocks layout layout-png plots clean \
 	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later
 
 all: netlist
@@ -64,6 +64,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/frisk_core.gds doc/frisk_core.png $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
+# the datasheet's plots from the last sign-off run of frisk_tick
+plots:
+	$(PYTHON) doc/plots.py build/signoff/frisk_tick doc
+
 # runs outside CI, recorded in the design review; each worker has its own run folder
 RUNS = build/runs
 SIM = signoff sim --samples 0
@@ -96,8 +100,10 @@ hysteresis-vs:
 step-halved: layout
 	$(SIM) benches/runs/windows.toml halved --corner tt_025C --at temp=25 -j 1 --out $(RUNS)/halved
 
+# the window's error from the envelope's settling, from two windows 3 % apart in amplitude
 window-later: layout
-	$(SIM) benches/runs/windows.toml later --corner tt_025C --at temp=25 -j 1 --out $(RUNS)/later
+	$(SIM) benches/runs/windows.toml envelope --corner tt_025C --at temp=25 -j 1 \
+	  --out $(RUNS)/envelope
 
 clean:
 	rm -rf build

@@ -100,10 +100,10 @@ capacitor over the comparator.
 Results
 -------
 
-Figures on the extracted core. "CI" marks the previous CI run of ``make
-check`` on a clean clone (``signoff run``); "sim" marks a ``signoff sim`` run
-of the bench at every point on this tree, made after the free-running
-transients got tighter current tolerances.
+Figures on the extracted core, from the CI run of ``make check`` on a clean
+clone (``signoff run``) unless a run is named. The trim rows come from the
+model (below), whose swings and bank capacitances are block runs of the
+extracted core and the schematic banks at each row's corner.
 
 .. list-table::
    :header-rows: 1
@@ -129,20 +129,37 @@ transients got tighter current tolerances.
      - ``minrail`` (CI)
    * - pins at the operating point, XIN - XOUT
      - at most 0.033 mV (ss 0 C)
-     - ``negres`` (sim)
+     - ``negres`` (CI)
    * - frequency offset at code 32
-     - -33.3 ppm at tt 25 C; -32.5 and -34.6 ppm at tt 0 and 70 C, -67.7
-       and -68.6 ppm at ss, -0.4 and +4.6 ppm at ff
-     - ``oscillate`` (sim)
+     - -33.27 ppm at tt 25 C; -32.49 and -34.47 ppm at tt 0 and 70 C,
+       -67.63 and -68.53 ppm at ss, -0.26 and +4.67 ppm at ff
+     - ``oscillate`` (CI)
+   * - the window against the steady state
+     - the steady clock lies about 2.2 ppm below the window at tt 25 C;
+       bound 4.4 ppm
+     - ``make window-later``
    * - duty cycle
-     - 54.3 % at tt 25 C; 49.9 to 58.1 % over the corners (58.1 % at ss 0 C)
-     - ``oscillate`` (sim)
+     - 54.31 % at tt 25 C; 49.91 to 58.13 % over the corners (ss 0 C)
+     - ``oscillate`` (CI)
    * - power of the whole macro
      - 89.5 nW at tt 25 C; 144 nW at ff 70 C (133 nW from VDDL)
-     - ``oscillate`` (sim)
+     - ``oscillate`` (CI)
    * - power of the core alone
      - 78.7 nW at the worst corner
      - ``core_power`` (CI, frisk_core)
+   * - trim range about code 32
+     - +62.8 to +113.1 ppm up, -71.8 to -98.3 ppm down over the corners
+       (least at ff 0 C); the rows ask for 100 ppm
+     - ``model`` (CI)
+   * - trim step
+     - 1.60 to 3.93 ppm between adjacent codes, monotonic
+     - ``model`` (CI)
+   * - error after trim, Lm -80 to +80 ppm
+     - 4.6 ppm at ff 0 C to 55.4 ppm at ff 70 C; 10.1 ppm at tt 0 C
+     - ``model`` (CI)
+   * - model against the transistors, code 32
+     - AGREEMENT_TEXT
+     - ``agreement`` (CI)
    * - pin load at code 32
      - C1 3.89 pF, C2 2.95 pF, 142 fF between the pins at tt; small-signal
        offset +8.5 ppm (tt), -36.6 ppm (ss), +42.7 ppm (ff)
@@ -154,10 +171,67 @@ transients got tighter current tolerances.
      - 1.21 ns at tt, from .noise at the bias
      - ``jitter`` (CI)
 
-Procedure
----------
+The plots are drawn by ``make plots`` (``doc/plots.py``) from the CI run's
+folders.
 
-The trim procedure and the model are not built yet. After a code change the
-bias returns within 0.2 mV in 0.11 ms, but the crystal's envelope settles with
-2Lm/Rm = 0.26 s (computed, not simulated), so the tester waits 1.3 s before
-measuring (``make trimchange``).
+.. image:: frequency_code.png
+
+.. image:: margin_code.png
+
+.. image:: pushing_rail.png
+
+.. image:: power_rail.png
+
+Model
+-----
+
+The model (``frisk_tick/model.py``) finds the clock from the crystal and the
+pins. The motional branch (Rm, Lm, Cm) sees the port impedance Z of the pins
+with C3 across them, and oscillates where Re(Z) = -Rm and
+omega Lm - 1/(omega Cm) + Im(Z) = 0. The pins are a two-port admittance Y
+at 32.768 kHz: at code 32 it is measured, and another code adds the change
+of each bank's capacitance to Y11 and Y22. The amplitude at XIN is where
+-Re(Z)/Rm falls to one.
+
+The ``model`` bench measures, at the row's corner and again at 25 C:
+
+* the small-signal Y of the whole macro at code 32 (start-up margin,
+  pulling, and pushing from the two rails);
+* one bank's capacitance with every switch off and each bit's added
+  capacitance with its switches on, from the bank's netlist;
+* Y at code 32 at three to five XIN swings, with the crystal's current
+  emulated: XIN is driven by a sine and the current that the source gives
+  XIN is drawn out of XOUT, at the level where XOUT's mean equals XIN's.
+  Y11 and Y21 are fitted to each swing; Y12 and Y22 stay small-signal.
+
+The emulated margin reads high: at tt 25 C it reaches one at about 173 mV,
+where the transient's envelope stops at 161 mV. The frequency falls about
+0.9 ppm per mV of swing, so the model's steady clock at code 32 lies about
+15 ppm below the transient's, and ``agreement`` compares the two at the
+transient window's own swing. Period jitter is estimated as sqrt(2) times
+the rms noise across the pins over the slope of their difference at the
+crossing (``jitter``).
+
+Trim procedure
+--------------
+
+Both banks take the code on TRIM5-TRIM0. The tester trims at 25 C on the
+typical rails:
+
+1. Set code 16 and wait 1.3 s. Measure the CLK frequency with a reciprocal
+   counter to 0.1 ppm or better.
+2. Set code 48, wait 1.3 s and measure again.
+3. Run ``python3 -m frisk_tick.trim 16 F16 48 F48`` with the two frequencies
+   in Hz. It takes Cm at 4.68 fF, fits the series frequency and the shunt
+   capacitance to the effective load against code (a cubic fitted to the
+   typical model at 25 C), and prints the code nearest 32.768 kHz. It
+   prints an error and no code for a missing or non-numeric frequency, equal
+   codes, a code outside 0-63, a frequency more than 1000 ppm from 32.768
+   kHz, or two frequencies that give no positive shunt capacitance.
+4. Set the printed code and store it for the host that drives TRIM.
+
+The wait after a code change comes from the crystal's envelope, which
+settles with 2Lm/Rm = 0.26 s (computed, not simulated); 1.3 s is five time
+constants. The bias itself returns within 0.2 mV in 0.11 ms after a code
+change (``make trimchange``). The model leaves a trimmed error well above 5
+ppm at most corners, from the clock's reach and drift (``signoff/pending``).

@@ -210,22 +210,90 @@ Figures are from ``pushing`` at ss/0 C (``signoff sim``), the worst of codes
      - 6.60 ppm
    * - five units (6.25 nA), fixed load moved toward XIN (extracted)
      - 4.91 ppm, met
+   * - the committed core, fixed MIMs of 20.5 and 23 um (extracted)
+     - 4.68 ppm, met
 
 Re-centring the load took about 0.9 pF off each pin, which raised the
 sensitivity to the amplifier's Gm. The extracted core was then worse than the
-schematic because the amplifier's end dummies had their diffusions on VS, next
-to a well on IREF: that junction is forward biased by VS - IREF, 316 mV at
-0.55 V and 245 mV at 0.65 V, and its current, lost from VS into IREF, fell as
-the rail rose, so Gm rose by 10.2 % between the rails instead of 4.3 % (scratch
-runs of the extracted core with and without the dummies). The dummies now
-stand apart with every terminal on IREF, behind their own well tap.
+schematic while the amplifier's end dummies had their diffusions on VS, next to
+the well on IREF, and Gm rose by 10.2 % between the rails instead of 4.3 %
+(scratch runs of the extracted core with and without the dummies). That step
+was put down to the junction current of those diffusions, which does not hold:
+the amplifier's own source junctions, at nearly the same forward bias (307 mV),
+carry about 2 pA (below), far too little to move Gm by 6 %. The old layout was
+not run again, so the cause of that step is not known. The dummies now stand
+apart with every terminal on IREF, behind their own well tap.
 
-What remains comes from the mirror's drop, 92 mV at ss/0 C on 0.55 V, where a
-weak-inversion output still loses a few per cent of its current, and from the
-well's tracking of VDDO, which moves the pMOS gate-to-well capacitance on XIN
-by about 19 fF. Fewer amplifier units lower both Gm and its change, and a
-larger share of the fixed load on XIN lowers the weight of that capacitance.
-The margin is 0.09 ppm; a cascode has no room under 0.55 V.
+The committed core was measured at ss/0 C and code 0 in copies of the
+``pushing`` deck as run by ``signoff sim ... pushing --corner ss_000C --at
+temp=0`` (extracted core, schematic banks and fixed MIMs). The mirror's feed is
+the sum of the five output units' drain currents into VS, and the well current
+is the sum of the junction currents of the amplifier's pMOS, which flows from
+VS into the well and out on IREF. The copy reads both from the devices and
+gives the bench's own figure, 4.68 ppm at code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - VDDO 0.55 V
+     - VDDO 0.65 V
+   * - mirror feed to VS
+     - 5.949 nA
+     - 6.126 nA (+2.98 %)
+   * - mirror drop, VDDO - VS
+     - 91.6 mV
+     - 163.1 mV
+   * - IREF, the amplifier's well
+     - 151 mV
+     - 251 mV
+   * - amplifier well current
+     - 1.99 pA
+     - 0.22 pA
+
+The well current is 0.03 % of the feed and changes by 1.8 pA between the rails,
+a hundredth of the feed's change of 177 pA, so it plays no part. Two mechanisms
+set the figure. The mirror's outputs, with 92 mV across them at 0.55 V, still
+gain current as that drop grows, so the feed rises 3.0 % with the rail and Gm
+follows it. IREF follows the rail as well, which lowers the forward bias of the
+amplifier's well and the pMOS capacitance on XIN with it. Further scratch runs
+hold each at its 0.55 V value in turn, the feed by lowering the reference to
+4.855 nA at 0.65 V and the well by driving the amplifier's pMOS bulk terminals
+apart at 151 mV, and read the pins' admittance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held at its 0.55 V value
+     - Change of C1
+     - Change of Gm
+     - Pushing at code 0
+   * - nothing
+     - -27.3 fF
+     - +4.0 %
+     - 4.90 ppm
+   * - the feed
+     - -30.2 fF
+     - +0.9 %
+     - 3.48 ppm
+   * - the well
+     - +3.4 fF
+     - +3.6 %
+     - 1.61 ppm
+   * - both
+     - +0.5 fF
+     - +0.5 %
+     - 0.37 ppm
+
+The well's tracking of the rail gives 3.1 to 3.3 ppm and the mirror's feed 1.2
+to 1.4 ppm. These runs read the currents through zero-volt sources, which move
+only the solver's path, and their figure at the bench's conditions is 4.82 to
+4.90 ppm against 4.68 ppm, because the pins' split at the operating point lands
+0.1 to 0.24 mV elsewhere, inside ngspice's default ``reltol`` of 1e-3. They
+compare with each other, and the row's margin of 0.32 ppm is only about 1.5
+times that spread. Raising the mirror's drop at ss/0 C, then re-centring the
+fixed load, is later design work, as is a smaller change of the XIN capacitance
+with the rail. A cascode has no room under 0.55 V.
 
 Comparator output too slow once drawn
 -------------------------------------
@@ -336,3 +404,282 @@ judged by the project's row ``pin_split`` (at most 2 mV), and a split only
 leaves its margin unprinted. With the fault, ``pin_split`` reads 2.40 mV at
 tt/0 C (``signoff sim ... negres`` on a patched copy), and the next CI run's
 faults check passed.
+
+Oscillate bench time
+--------------------
+Each oscillate point ran 184 cycles at T/3000 with ``abstol=1e-15
+reltol=1e-5``: four probes of 72 cycles in all, which only set the start
+state, then the window with its 10 settling cycles (112). The slowest point
+set CI's wall time. The window costs about 8 s a cycle at tt/25 C, nearly all
+of it in device evaluation at about three Newton iterations a time point, so
+only the probes and the release were left to speed up. At ss/0 C three more
+operating points cost 4.5 min each: on the release states at and above the
+zero-growth amplitude (one growth probe, one level probe and the window),
+Newton used all of its 100000 iterations (``itl1``) before dynamic gmin
+stepping converged.
+
+The probes now run at T/600 with ``reltol=1e-4`` (``abstol`` stays 1e-15), and
+every release takes ``itl1=2000``, after which gmin stepping starts. At
+ss/0 C the window's release then reaches the same operating point in every
+printed node, and its first cycle is the same sample for sample (scratch runs
+of the bench's window deck, extracted core, 295 s against 10 s). At tt/25 C the
+probes' growth rates moved from 1.217 and 0.206 % to 1.209 and 0.203 % per 100
+cycles, and the start amplitude stayed at 155.9 mV. The window keeps T/3000,
+the tight tolerances, its 10 settling cycles, its 100 measured cycles and its
+drift gates.
+
+Fewer settling cycles do not work. The clock period settles over about 15
+cycles after the release (+586 ppm in cycle 4, -13 ppm in cycle 8, -32.4 ppm in
+cycle 13, against -33.2 ppm at the end of the committed bench's tt/25 C
+window), so with 4 settling cycles the tt/25 C frequency read 2.7 ppm high.
+
+Each attempt is ``signoff sim ... oscillate`` on the extracted core, with at
+most five runs at once on the eight shared cores; wall time is from the first
+deck to the last log of the point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Point
+     - Wall time
+     - Frequency
+     - Duty
+     - Split drift
+     - Growth
+   * - committed bench
+     - tt/25 C
+     - 25.0 min
+     - -33.33 ppm
+     - 54.32 %
+     - 0.017 mV
+     - 0.043 %
+   * - probes at T/600 and ``reltol=1e-4``, 4 settling cycles
+     - tt/25 C
+     - 17.5 min
+     - -30.65 ppm
+     - 54.31 %
+     - 0.053 mV
+     - 0.048 %
+   * - the same
+     - ss/0 C
+     - 32.4 min, 13.5 of them in three operating points
+     - -65.49 ppm
+     - 58.12 %
+     - 0.229 mV
+     - -0.099 %
+   * - probes at T/600 and ``reltol=1e-4``, ``itl1=2000``, 10 settling cycles
+     - tt/25 C
+     - 20.2 min
+     - -33.27 ppm
+     - 54.31 %
+     - 0.018 mV
+     - 0.044 %
+   * - the same
+     - ss/0 C
+     - 20.3 min
+     - -67.63 ppm
+     - 58.13 %
+     - 0.087 mV
+     - -0.114 %
+
+The last bench then ran at all seven points (``signoff sim ... oscillate -j 4``,
+extracted core, beside the halved-step and envelope runs), in 40 min for the
+seven:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Wall time
+     - Frequency
+     - Duty
+     - Split drift
+     - Growth
+   * - tt/25 C
+     - 18.4 min
+     - -33.27 ppm
+     - 54.31 %
+     - 0.018 mV
+     - 0.044 %
+   * - tt/0 C
+     - 19.2 min
+     - -32.49 ppm
+     - 55.62 %
+     - 0.012 mV
+     - 0.027 %
+   * - tt/70 C
+     - 18.8 min
+     - -34.47 ppm
+     - 51.93 %
+     - -0.025 mV
+     - 0.047 %
+   * - ss/0 C
+     - 18.3 min
+     - -67.63 ppm
+     - 58.13 %
+     - 0.087 mV
+     - -0.114 %
+   * - ss/70 C
+     - 20.4 min
+     - -68.53 ppm
+     - 54.70 %
+     - 0.025 mV
+     - 0.000 %
+   * - ff/0 C
+     - 21.2 min
+     - -0.26 ppm
+     - 53.80 %
+     - -0.005 mV
+     - 0.110 %
+   * - ff/70 C
+     - 20.0 min
+     - +4.67 ppm
+     - 49.91 %
+     - 0.306 mV
+     - 0.215 %
+
+At tt/25 C the frequency moved by 0.07 ppm and the duty by 0.006 % from the
+committed bench's run above. At the other six points the committed bench gave
+-32.5, -34.6, -67.7, -68.6, -0.4 and +4.6 ppm and 58.1 % at ss/0 C (its
+``signoff sim ... oscillate`` run at every point, extracted core, to 0.1), so
+the frequency moved by at most 0.14 ppm there.
+
+The run with the step halved and the window doubled, from the same start
+(``make step-halved``'s bench: T/6000, 200 cycles, ``signoff sim`` at tt/25 C,
+extracted core), gives -33.05 ppm and 54.31 % duty: 0.22 ppm above the bench's
+-33.27 ppm with the same duty, the window drifting -0.007 mV. Before the change
+the same pair stood 0.21 ppm apart. That run took 61 min.
+
+The window against the steady state
+-----------------------------------
+The long run that was to compare the window with one 1000 cycles later
+(ten hours) was replaced by two windows released 3 % apart in amplitude
+(``make window-later``, 38 min on one core, tt/25 C, extracted core). The
+oscillate window gives -33.27 ppm at 158.8 mV with its envelope growing
+0.044 % over the 100 cycles; the higher window gives -37.98 ppm at 164.2 mV,
+shrinking 0.050 %. The frequency falls 0.87 ppm per mV of amplitude, and the
+growth reaches zero at 161.4 mV, so the steady clock lies about 2.2 ppm below
+the window's figure. With a factor of two for the straight-line interpolation
+the bound is 4.4 ppm, not the 1 ppm that was aimed at. The two probes' straight
+line stops short of the zero-growth point because the growth flattens as the
+amplitude rises. A third probe at the secant's estimate would close it but
+moves every clock figure by about -2 ppm, so it is left for the next design
+work, and the bound stands beside the clock rows.
+
+Large-signal pins in the model
+------------------------------
+The first model took the macro's small-signal pin admittance at code 32, with
+the amplifier's transconductance lowered to the sustaining value. It put the
+tt/25 C clock at +8.5 ppm, against -33.3 ppm from the oscillate transient (both
+on the extracted core). Near the steady swing XOUT rises past VS at its peaks,
+where the amplifier's pMOS conducts backwards, and the input devices' gate
+capacitance rises toward Cox at XIN's peaks. Both load the pins with the
+amplitude, and the frequency falls by about 0.9 ppm per mV (``make
+window-later``), which small-signal admittances cannot show.
+
+The second attempt forced both pins with sines and fitted Y11 and Y21 to their
+fundamental currents, iterating the pin ratio that a two-terminal crystal
+imposes. The ratio iteration diverged at 170 mV (tt/25 C), because the
+clipping at XOUT follows XOUT's own swing, which that split assigns to Y21.
+The forced operating point also needed gmin 1e-12.
+
+The model now emulates the crystal's current. XIN is driven by a sine about a
+level, whose envelope rises over the first cycle, and the current that the
+source gives XIN is drawn out of XOUT by a current-controlled source, so XOUT
+finds its own swing and mean. The level is set where XOUT's mean equals XIN's,
+as the symmetric pseudo-resistor requires (two or three runs, interpolated),
+and swings run at amplitudes that bracket the steady one at codes 0, 32 and
+63, so no code reads them extrapolated. At each swing Y11 and Y21 are fitted
+with Y12 and Y22 small-signal, and each code adds its banks' capacitance.
+Holding XOUT by ``.ic`` too stalled the operating point at ss/0 C (14 min at
+``itl1`` 100000, a transient operating point at 2000), so only VS is held; XOUT
+settles within 10 cycles to the same swing (scratch run, tt/25 C).
+
+The emulation's margin reads high. At tt/25 C its large-signal margin falls to
+one at about 173 mV, while the envelope of the transient stops growing at
+161.4 mV. The source also gives XIN, and XOUT receives, the harmonics of the
+macro's nonlinear currents, which a crystal's motional branch does not carry.
+A resonant filter of Q = 10 in the copied current removed them, moved the
+frequency by +2.7 ppm and the margin by -0.08 at 156 mV (scratch run, tt/25
+C), and needed twice the cycles, so it explains little of the bias and is not
+used. The agreement bench therefore compares the model with the transient at
+the window's own XIN fundamental, and prints the model's steady amplitude and
+frequency beside it.
+
+Trim range compressed by the swing
+----------------------------------
+The steady swing grows as the code falls, because the load's critical
+transconductance falls, and the frequency falls with the swing. Both move the
+clock against the trim, so the range about code 32 is smaller than the banks'
+capacitance alone would give: at tt/25 C the model's steady swing is 226 mV
+at code 0, 174 mV at code 32 and 147 mV at code 63. Plain transients at codes
+0, 32 and 63 (tt/25 C, T/1000, released near those swings, 170 cycles, pins
+not balanced) gave +66.3, -42.6 and -135.7 ppm at 224, 170 and 144 mV: +109 and
+-93 ppm about code 32, against about +150 and -110 ppm for the capacitance
+alone.
+
+Larger bank units raise the range but lower the load at code 0, where pushing
+is worst (design failures, Pushing at ss/0 C). Each attempt is a scratch copy
+with the units and fixed MIMs changed, ``pushing`` at ss/0 C and ``model`` at
+ff/0 C (MIM low, the least range), schematic banks on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pushing at ss/0 C
+     - Range at ff/0 C
+   * - units 3.95 um (33 fF), fixed 20.5 and 23 um (committed)
+     - 4.68 ppm
+     - +62.8 and -71.8 ppm
+   * - units 4.7 um, fixed 14.6 and 17.9 um (code 32 load kept)
+     - 6.53 ppm
+     - +109.6 and -99.2 ppm
+   * - units 4.3 um, fixed 18.0 and 20.8 um (code 32 load kept)
+     - 5.42 ppm
+     - RANGE_B
+   * - units 4.7 um, fixed 20.5 and 23 um (clock moved down)
+     - 4.68 ppm
+     - +86.8 and -96.3 ppm
+
+No size meets the trim range at ff and pushing at ss/0 C together, so
+``trim_up`` and ``trim_down`` stay pending until the pushing margin is raised
+and the swing's hold on the frequency is reduced (an amplitude limit below the
+point where XOUT reaches VS).
+
+Trimmed error and the macro's own drift
+---------------------------------------
+The procedure's fit itself recovers a crystal exactly when the load table
+matches (pytest), and the code it picks is the nearest one. What the model
+shows missing is reach and drift. The first load table assumed 33.2 fF per pin
+and step; the model's effective load steps only 7 to 13 fF per code, so the
+table was refitted as a cubic to the typical model at 25 C. Each attempt is
+the model bench's saved pins at every row point (``signoff sim ... model``,
+schematic banks on the extracted core), trimmed at 25 C and kept at the row's
+temperature, Lm from -80 to +80 ppm in 1 ppm steps; the figure in brackets
+trims and reads at 25 C, so it holds no drift:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst error
+     - tt, 25 C only
+   * - capacitive table, codes 16 and 48
+     - 38.4 ppm (ff/70 C)
+     - 14.9 ppm
+   * - cubic table, codes 16 and 48 (committed)
+     - 55.4 ppm (ff/70 C)
+     - 10.4 ppm
+   * - cubic table, codes 8 and 40
+     - 55.4 ppm (ff/70 C)
+     - 10.4 ppm
+
+At 25 C the error is reach: the model's clock sits at -50 ppm at code 32 (tt)
+and code 0 lifts it by only 80 ppm, so a crystal with Lm +80 ppm ends 10 ppm
+low at code 0, and at ss 18 ppm low. Between 25 C and 70 C the model's steady
+swing falls by about a third, and the clock at the low codes moves by up to
++21 ppm at tt and more at ff, which no choice of code at 25 C can follow. Both
+come from the swing's hold on the frequency (above), so ``trimmed_error``
+stays pending with them.

@@ -6,10 +6,11 @@ and read only the specification and the plan. A second set of cases came later
 from a reading of the plan and the specification (17 to 19), and a third
 from a review of the first cut as built (11 to 16). The move of the amplifier's
 pMOS wells to IREF had one fresh reviewer of its own, given only the
-specification and the changed plan (20 to 26). The last column names the
-bench or run that covers each finding. Figures marked "extracted" come from
-runs on the drawn core; the runs outside CI are make targets, each named
-where it is used, and ``signoff/pending`` holds what is still open.
+specification and the changed plan (20 to 26). A review of the drawn core,
+with its extracted netlist and a CI run, added 27 to 31. The last column
+names the bench or run that covers each finding. Figures marked "extracted"
+come from runs on the drawn core; the runs outside CI are make targets, each
+named where it is used, and ``signoff/pending`` holds what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +74,12 @@ where it is used, and ``signoff/pending`` holds what is still open.
        that amplitude and 1.2 times it, and the window starts at the
        interpolated zero-growth amplitude. The transient gives no figure if
        mean(XIN - XOUT) drifts by more than 0.5 mV or the amplitude by more
-       than 1 % over the window. The run with the step halved and the
-       window doubled (``make step-halved``: T/6000, 200 cycles) gives
-       -33.13 ppm and 54.32 % duty at tt/25 C, against -33.33 ppm and
-       54.32 % from the oscillate run at T/3000 and 100 cycles (both
-       ``signoff sim``, extracted): 0.21 ppm apart, with the window's
-       drift -0.013 mV.
+       than 1 % over the window. The probes run at T/600; the run with the
+       step halved and the window doubled (``make step-halved``: T/6000,
+       200 cycles) gives -33.05 ppm and 54.31 % duty at tt/25 C, against
+       -33.27 ppm and 54.31 % from the oscillate run at T/3000 and 100
+       cycles (both ``signoff sim``, extracted): 0.22 ppm apart, with the
+       window's drift -0.007 mV.
      - ``oscillate`` at all seven points prints both probes' growth, the
        start amplitude and the window's growth; ``make step-halved``.
    * - 6
@@ -144,8 +145,9 @@ where it is used, and ``signoff/pending`` holds what is still open.
        tried that raise it push pushing at ss/0 C past 5 ppm (design
        failures), so it is pending.
      - ``load`` at every corner (``make figures``); ``clock_typ`` and
-       ``clock_corners``; the trim range about code 32 comes with the model
-       (pending).
+       ``clock_corners``; ``trim_up``, ``trim_down`` and ``trimmed_error``
+       from the model, which miss (pending; design failures, trim range
+       compressed by the swing).
    * - 12
      - With XIN equal to XOUT the comparator output rests inside the
        buffer's first trip region: 103 nW from VDDL at ff/70 C, 468 nW at
@@ -179,8 +181,9 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - high
      - The wells moved to IREF after the fresh review (20 to 26), with 10/8
        um mirror units. The review's plan of nMOS at L = 0.5 um lost margin
-       and was amended (26). Pushing at ss/0 C is 4.69 ppm (extracted,
-       ``signoff sim``); its attempts are in the design failures.
+       and was amended (26). Pushing at ss/0 C is 4.68 ppm (extracted,
+       ``signoff sim ... pushing``); its attempts and its mechanism are in
+       the design failures (Pushing at ss/0 C).
      - ``pushing`` and ``startup_margin_corners`` at ss/0 C.
    * - 16
      - The oscillate window never passed its 0.5 mV gate, so frequency,
@@ -188,15 +191,13 @@ where it is used, and ``signoff/pending`` holds what is still open.
        ``vntol`` of 1 uV, whose charge error integrates on XIN.
      - high
      - ``vntol=1e-10`` in every simulation, and the window starts at the
-       zero-growth amplitude (finding 5). The long run (``make
-       window-later``), a window and one 1000 cycles later, is built; its
-       first try stopped at the one-hour ngspice limit with the cores
-       shared, so it has no result (pending). A second numerical drift,
+       zero-growth amplitude (finding 5). A second numerical drift,
        0.9-1.2 mV at three points once the comparator ran at 5 nA, came
        from ngspice's current tolerances; the free-running transients now
        run with ``abstol=1e-15 reltol=1e-5``, and the window drifts at most
        0.31 mV at the seven points (``signoff sim ... oscillate``,
-       extracted).
+       extracted). How far the window sits from the steady state is bounded
+       by ``make window-later`` (finding 31).
      - ``oscillate``'s drift and growth figures at all seven points; ``make
        window-later``.
    * - 17
@@ -215,7 +216,10 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - The trim procedure must choose the code once from 25 C block runs,
        evaluate that code at the row's temperature, and sweep Lm from -80
        to +80 ppm in steps well below one code.
-     - Not built yet.
+     - ``trimmed_error`` (``model``): the code is chosen from the model at
+       25 C and the corner's process, kept at 0 and 70 C, over Lm from -80
+       to +80 ppm in 1 ppm steps (half a ppm of clock, against 2-4 ppm a
+       code).
    * - 19
      - The tester's wait after a trim change is measured where the bias
        recovers fastest.
@@ -238,9 +242,11 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - The amplifier's source junctions are forward biased from VS to the
        well on IREF.
      - low
-     - At most 285 mV at ss/0 C, 0.46 pA (review). The drawn dummies first
-       had VS diffusions beside that well and stole current from VS (design
-       failures); they now stand apart on IREF.
+     - At most 285 mV at ss/0 C, 0.46 pA (review). On the extracted core at
+       ss/0 C the junctions are 307 mV forward on 0.55 V and pass 1.99 pA
+       from VS into the well, 0.22 pA on 0.65 V, 0.03 % of the mirror's
+       feed (scratch copy of ``pushing``). The drawn dummies, first with VS
+       diffusions beside that well, now stand apart on IREF.
      - ``pushing`` and ``negres`` on the extracted core.
    * - 22
      - Well leakage of the amplifier loads IREF.
@@ -250,8 +256,10 @@ where it is used, and ``signoff/pending`` holds what is still open.
    * - 23
      - Pushing through the wells' tracking of VDDO.
      - medium
-     - 1-1.7 ppm at code 32 in the review; the worst code is 0, where it
-       sets the pushing row (design failures).
+     - 1-1.7 ppm at code 32 in the review. At ss/0 C and code 0, IREF rises
+       100 mV with the rail and takes about 30 fF off XIN, which gives 3.1
+       to 3.3 ppm of the row's 4.68 ppm; the mirror's feed gives the rest
+       (finding 29, scratch copies of ``pushing``, extracted).
      - ``pushing`` at every corner, codes 0, 32 and 63.
    * - 24
      - MP2 gets forward body bias with the wells on IREF, which could
@@ -274,3 +282,364 @@ where it is used, and ``signoff/pending`` holds what is still open.
      - Amended before building: the nMOS stay at L = 1 um and the current
        rose instead.
      - ``startup_margin_typ`` and ``startup_margin_corners``.
+   * - 27
+     - Duty at ss/0 C is 58.1 %, 2 % from the 60 % limit, and passes it under
+       mismatch. The comparator and buffer alone at 1.62 V, with the pins
+       forced by antiphase sines, give 55.4 to 57.9 % from 50 to 200 mV, and
+       49.0 to 61.2 % at 80 mV over fixed-seed mismatch samples (scratch
+       runs of the review, extracted).
+     - high
+     - Comes with the next design work: buffer stage 1's trip centred at the
+       lowest logic rail, the comparator's edges kept fast (finding 28), and
+       a project row of duty under mismatch on a short forced-sine bench at
+       every corner. Today the duty is 49.9 to 58.1 % over the corners
+       (``signoff sim ... oscillate``, extracted).
+     - ``duty`` (``oscillate``); the forced-sine bench with samples, not
+       built yet.
+   * - 28
+     - The comparator output's wiring doubled the macro's power. CMP runs
+       through all four comparator and buffer rows and carries 36 fF (review,
+       extracted), so IBC rose to 5 nA to slew it.
+     - high
+     - Comes with the next design work: the comparator's output pair and
+       buffer stage 1 side by side at one row's end, and IBC back to 2.5 nA.
+       Today the macro draws 89.5 nW at tt/25 C, 79.7 nW of it from VDDL,
+       119.5 nW at ff/0 C and 144.4 nW at ff/70 C (``oscillate``,
+       extracted).
+     - ``power`` at tt/25 C; power by rail at every corner (``oscillate``).
+   * - 29
+     - The pushing mechanism on record was wrong. Pushing at ss/0 C and code
+       0 is 4.68 ppm against the 5 ppm row.
+     - medium
+     - The note is corrected (design failures, Pushing at ss/0 C). The
+       amplifier well's junction current is 0.03 % of the mirror's feed. The
+       feed rises 3.0 % between the rails at 92 mV of mirror drop, which
+       gives 1.2 to 1.4 ppm, and IREF's tracking of the rail takes about
+       30 fF off XIN, which gives 3.1 to 3.3 ppm (scratch copies of
+       ``pushing``, extracted). Raising the mirror's drop at ss/0 C, then
+       re-centring the fixed load, is later design work.
+     - ``pushing`` at ss/0 C.
+   * - 30
+     - CI took 53 min on 8 cores against an aim of 30 (``make check`` on a
+       clean clone, 3153 s). Each oscillate point runs 184 cycles at T/3000
+       with the tight current tolerances, 72 of them in probes that only set
+       the start.
+     - medium
+     - The probes run at T/600 with ``reltol=1e-4`` and every release at
+       ``itl1=2000``; the window is unchanged. The slowest point takes
+       21.2 min and tt/25 C moved by 0.07 ppm and 0.006 % of duty
+       (``signoff sim``, extracted; design failures, Oscillate bench
+       time). ``make step-halved`` stands 0.22 ppm from it.
+     - Wall time of ``make check``, printed by ``.ci/run``.
+   * - 31
+     - The long-window run (``make window-later``), ten oscillate windows,
+       takes about ten hours on one core and has never finished.
+     - low
+     - Replaced by two windows released 3 % apart in amplitude (38 min on
+       one core): the clock falls 0.87 ppm per mV and the growth reaches
+       zero 2.55 mV above the window, so the steady tt/25 C clock lies about
+       2.2 ppm below the window's; with a factor of two the bound is 4.4
+       ppm, over the 1 ppm aimed at (design failures, The window against
+       the steady state).
+     - ``make window-later``.
+
+Range crossings
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow (``make crossings``), on the extracted core
+with the banks and fixed MIMs as schematics. The corners are ss at 0 C with the
+MIM high, the CI corner ``ss_000C``; ff at 70 C on the low rails, 0.55 V and
+1.62 V, with the MIM low (``ff_070C_low_rail``); ff at 70 C on 0.65 V and
+1.98 V with the MIM high (``ff_070C_mim_high``); and ss at 0 C on 0.55 V and
+1.62 V with the MIM low (``ss_000C_mim_low``). ``negres`` and ``hysteresis``
+also run at the other temperatures of their rows. The longer benches
+(``startup``, ``pushing``, ``oscillate``, ``minrail``) were not run there.
+
+No block stops working at the crossings and no row is missed. The least
+start-up margin is 2.78 Rm at 0.55 V (ff devices, MIM high, 70 C) and 3.02 Rm
+on that corner's 0.65 V, and the largest hysteresis is 0.027 mV (ss/0 C), the
+same figures as the review of the drawn core found there. The amplifier's
+intrinsic gain is lowest at ff/70 C on 0.55 V, 7.6.
+
+Start-up margin at code 63 (``negres``). On the corners whose rail is 0.55 V
+the points of the 0.55 V rows repeat these exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDO
+     - Temperature
+     - Margin (Rm)
+     - XIN - XOUT (uV)
+     - Bias move at gmin 1e-14 (uV)
+     - IREF (V)
+   * - ``ss_000C``
+     - 0.55 V
+     - 0 C
+     - 3.58
+     - 32.9
+     - 1.9
+     - 0.151
+   * - ``ss_000C``
+     - 0.55 V
+     - 25 C
+     - 3.44
+     - 23.3
+     - 0.47
+     - 0.208
+   * - ``ss_000C``
+     - 0.55 V
+     - 70 C
+     - 3.07
+     - 1.16
+     - 0.022
+     - 0.308
+   * - ``ff_070C_low_rail``
+     - 0.55 V
+     - 0 C
+     - 4.98
+     - 0.072
+     - 0.11
+     - 0.318
+   * - ``ff_070C_low_rail``
+     - 0.55 V
+     - 25 C
+     - 4.61
+     - 0.0077
+     - 0.14
+     - 0.374
+   * - ``ff_070C_low_rail``
+     - 0.55 V
+     - 70 C
+     - 3.54
+     - 0.0038
+     - 0.62
+     - 0.472
+   * - ``ff_070C_mim_high``
+     - 0.65 V
+     - 0 C
+     - 3.94
+     - 0.25
+     - 0.051
+     - 0.418
+   * - ``ff_070C_mim_high``
+     - 0.65 V
+     - 25 C
+     - 3.67
+     - 0.012
+     - 0.32
+     - 0.474
+   * - ``ff_070C_mim_high``
+     - 0.65 V
+     - 70 C
+     - 3.02
+     - 0.0045
+     - 0.81
+     - 0.572
+   * - ``ff_070C_mim_high``
+     - 0.55 V
+     - 0 C
+     - 3.85
+     - 0.029
+     - 0.11
+     - 0.318
+   * - ``ff_070C_mim_high``
+     - 0.55 V
+     - 70 C
+     - 2.78
+     - 0.0037
+     - 0.62
+     - 0.472
+   * - ``ss_000C_mim_low``
+     - 0.55 V
+     - 0 C
+     - 4.64
+     - 32.9
+     - 1.9
+     - 0.151
+   * - ``ss_000C_mim_low``
+     - 0.55 V
+     - 25 C
+     - 4.46
+     - 23.3
+     - 0.47
+     - 0.208
+   * - ``ss_000C_mim_low``
+     - 0.55 V
+     - 70 C
+     - 3.98
+     - 1.16
+     - 0.022
+     - 0.308
+
+Amplifier bias and hysteresis (``hysteresis``). Trip points are the ramp's
+offset from the self-biased level at the output's crossings, reached 25 s and
+75 s into the 2 mV/s ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - VS (mV)
+     - XIN bias (mV)
+     - Gm (nS)
+     - Gain
+     - Trip up, down (uV)
+     - Trip times (s)
+     - Hysteresis (mV)
+   * - ``ss_000C``
+     - 0 C
+     - 458.4
+     - 243.5
+     - 339.4
+     - 175.1
+     - 63.7, 36.8
+     - 25.03, 74.98
+     - 0.027
+   * - ``ss_000C``
+     - 70 C
+     - 297.9
+     - 140.8
+     - 294.9
+     - 61.9
+     - -61.3, -76.3
+     - 24.97, 75.04
+     - 0.015
+   * - ``ff_070C_low_rail``
+     - 0 C
+     - 339.5
+     - 202.4
+     - 362.5
+     - 83.3
+     - 147.8, 131.6
+     - 25.07, 74.93
+     - 0.016
+   * - ``ff_070C_low_rail``
+     - 70 C
+     - 169.9
+     - 100.8
+     - 320.2
+     - 7.6
+     - 834.7, 833.2
+     - 25.42, 74.58
+     - 0.0015
+   * - ``ff_070C_mim_high``
+     - 0 C
+     - 361.9
+     - 202.7
+     - 368.3
+     - 109.7
+     - 100.4, 79.3
+     - 25.05, 74.96
+     - 0.021
+   * - ``ff_070C_mim_high``
+     - 70 C
+     - 187.3
+     - 101.1
+     - 325.1
+     - 11.4
+     - 312.5, 309.9
+     - 25.16, 74.85
+     - 0.0026
+   * - ``ss_000C_mim_low``
+     - 0 C
+     - 458.4
+     - 243.5
+     - 338.9
+     - 180.8
+     - 61.2, 39.2
+     - 25.03, 74.98
+     - 0.022
+   * - ``ss_000C_mim_low``
+     - 70 C
+     - 297.9
+     - 140.8
+     - 294.5
+     - 62.6
+     - -62.7, -75.0
+     - 24.97, 75.04
+     - 0.012
+
+Logic rail at rest (``idle``), code 32, XIN - XOUT stepped over +/-30 mV and
+back at each corner's own temperature. The idle figure is the worst hold
+without an edge. The range over the holds counts the two holds with an edge,
+and the comparator output's level at the start and end of each hold spans the
+same range as its mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDDL
+     - Idle VDDL (nW)
+     - VDDL over the holds (nW)
+     - CLK at rest, up and back (V)
+     - CMP over the holds (V)
+     - IREF (V)
+     - Lowest IBC (V)
+   * - ``ss_000C``
+     - 1.62 V
+     - 43.8
+     - 33.5 to 43.8
+     - 0.000, 1.62
+     - 0.013 to 1.604
+     - 0.151
+     - 0.304
+   * - ``ff_070C_low_rail``
+     - 1.62 V
+     - 51.3
+     - 39.7 to 71.9
+     - 0.000, 1.62
+     - 0.016 to 1.602
+     - 0.472
+     - 0.180
+   * - ``ff_070C_mim_high``
+     - 1.98 V
+     - 70.7
+     - 54.9 to 101.0
+     - 0.000, 1.98
+     - 0.017 to 1.961
+     - 0.572
+     - 0.181
+   * - ``ss_000C_mim_low``
+     - 1.62 V
+     - 43.8
+     - 33.5 to 43.8
+     - 0.000, 1.62
+     - 0.013 to 1.604
+     - 0.151
+     - 0.304
+
+Pin load at code 32 (``load``), at each corner's own rail and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C1 (pF)
+     - C2 (pF)
+     - C12 (fF)
+     - Small-signal offset (ppm)
+   * - ``ss_000C``
+     - 4.245
+     - 3.287
+     - 139.6
+     - -36.6
+   * - ``ff_070C_low_rail``
+     - 3.544
+     - 2.695
+     - 201.8
+     - +40.2
+   * - ``ff_070C_mim_high``
+     - 4.087
+     - 3.278
+     - 197.2
+     - -37.5
+   * - ``ss_000C_mim_low``
+     - 3.695
+     - 2.686
+     - 139.7
+     - +44.5

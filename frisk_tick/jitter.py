@@ -1,9 +1,7 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
-from . import network, oscillate, spice
+from . import model, network, oscillate, spice
 
 
 def pin_noise(folder, vdd, vlogic):
@@ -24,11 +22,10 @@ def main():
     states = oscillate.block_run(folder, vdd, vlogic, vin_op, ratio)
     amplitude = oscillate.steady_state(y, states)[0]
     noise = pin_noise(folder, vdd, vlogic)
-    slope = 2 * np.pi * network.F_TARGET * amplitude * (1 + ratio)
     print(f"pin_noise_uv = {noise * 1e6:.4g}")
     print(f"amplitude_mv = {amplitude * 1e3:.4g}")
     print("note: an estimate from .noise at the bias point, with no periodic noise analysis")
-    print(f"period_jitter_ns = {np.sqrt(2) * noise / slope * 1e9:.4g}")
+    print(f"period_jitter_ns = {model.period_jitter(noise, amplitude, ratio) * 1e9:.4g}")
     return 0
 
 

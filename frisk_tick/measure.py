@@ -96,3 +96,18 @@ def fundamental(time, signal, frequency, start, stop):
     sine = 2 * np.trapezoid(v * np.sin(omega * t), t) / span
     cosine = 2 * np.trapezoid(v * np.cos(omega * t), t) / span
     return mean, sine, cosine
+
+
+def phasor(time, signal, frequency, start, stop):
+    """Fundamental of signal over start..stop as the phasor X of Re(X exp(j omega t)),
+    fitted with a mean, a ramp and a curvature so that a settling bias does not leak into it."""
+    inside = (time >= start) & (time <= stop)
+    t, v = np.asarray(time, float)[inside], np.asarray(signal, float)[inside]
+    if t.size < 16 or not np.all(np.isfinite(v)):
+        raise MeasurementError("too few or unfinite samples for a phasor")
+    omega = 2 * np.pi * frequency
+    centred = (t - t.mean()) / (t[-1] - t[0])
+    basis = np.column_stack([np.ones_like(t), centred, centred ** 2,
+                             np.sin(omega * t), np.cos(omega * t)])
+    coefficients = np.linalg.lstsq(basis, v, rcond=None)[0]
+    return coefficients[4] - 1j * coefficients[3]

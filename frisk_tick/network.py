@@ -35,20 +35,25 @@ def oscillation_frequency(z_load, lm=LM, cm=CM):
     return omega / (2 * np.pi)
 
 
+def crossing(function, low, high, steps=60):
+    """Root of a function that is negative at low and positive at high, by bisection."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 def sustaining_gm(y, omega, rm=RM):
-    """Transconductance at which -Re(Z) equals Rm, found on the rising side by bisection."""
+    """Transconductance at which -Re(Z) equals Rm, found on the rising side."""
     def margin(gm):
         return -port_impedance(with_gm(y, gm), omega).real - rm
     low, high = 0.0, (y[1, 0] - y[0, 1]).real
     if margin(low) >= 0 or margin(high) <= 0:
         raise ValueError("no sustaining transconductance below the small-signal one")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if margin(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return crossing(margin, low, high)
 
 
 def pin_ratio(y):

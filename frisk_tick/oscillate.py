@@ -6,6 +6,7 @@ import numpy as np
 from . import measure, network, spice
 
 PERIOD = 1.0 / network.F_TARGET
+# the period settles over about 15 cycles; fewer move the clock by ppm
 SETTLE_CYCLES = 10
 CYCLES = 100
 DRIFT_SPAN = 10
@@ -17,6 +18,13 @@ SPLIT_DRIFT_LIMIT = 0.5e-3
 SWING_DRIFT_LIMIT = 0.01
 # trapezoidal phase error (omega h)^2/12 is 0.37 ppm here
 STEP = PERIOD / 3000
+# the default current tolerances leave picoamperes of error at every step,
+# which integrate on XIN and drift its mean
+WINDOW_OPTIONS = "abstol=1e-15 reltol=1e-5"
+# probes only set the start: coarser step, looser reltol
+PROBE_STRIDE = 5
+PROBE_OPTIONS = "abstol=1e-15 reltol=1e-4"
+RELEASE_ITERATIONS = 2000
 AMPLITUDES = [0.005, 0.04, 0.08, 0.12, 0.16, 0.2, 0.24]
 PASSES = 3
 OFFSETS = [-0.01, 0.0, 0.01]
@@ -195,14 +203,21 @@ def kick(y, amplitude):
 
 def run_macro(folder, name, vdd, vlogic, start, stop, step, saved, timeout=3600):
     """The whole macro at code 32, its crystal released from `start` (pin and plate
-    voltages at the bottom of XIN's swing, with Cm charged)."""
+    voltages at the bottom of XIN's swing, with Cm charged), at the window's tolerances."""
+    return released(folder, name, vdd, vlogic, start, stop, step, saved, WINDOW_OPTIONS,
+                    timeout)
+
+
+def released(folder, name, vdd, vlogic, start, stop, step, saved, options, timeout=3600):
+    """run_macro with the given ngspice options."""
     lines = preamble("oscillation at code 32", vdd, vlogic) + macro(32, vlogic) + [
         "rm xin m1 38.194k", "lm m1 m2 5048.571", f"vkick m2 m3 pwl(0 {-start['charge']} 1u 0)",
         "cm m3 xout 4.68f", "c3 xin xout 1.15p",
         f".ic v(xin)={start['xin']} v(xout)={start['xout']} v(xdut.xcore.vs)={start['vs']}",
-        # the default current tolerances leave picoamperes of error at every step,
-        # which integrate on XIN and drift its mean
-        ".option abstol=1e-15 reltol=1e-5"]
+        f".option {options}",
+        # newton spends all 100000 iterations on some releases at ss/0 C (4.5 min);
+        # gmin stepping then reaches the same point
+        f".option itl1={RELEASE_ITERATIONS}"]
     # off units of code 32, bits 0-4
     for bank in ("in", "out"):
         for bit in range(5):
@@ -234,6 +249,12 @@ def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plat
             "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
 
 
+def probe(folder, name, vdd, vlogic, start, cycles, step):
+    """A short release at the probes' coarser step and looser tolerances."""
+    return released(folder, name, vdd, vlogic, start, cycles * PERIOD, step * PROBE_STRIDE,
+                    "v(xin) v(xout)", PROBE_OPTIONS)
+
+
 def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
     """Amplitude at which the envelope neither grows nor shrinks, from the growth rates of
     two short runs released at the describing-function amplitude and AMPLITUDE_STEP above.
@@ -243,8 +264,7 @@ def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, s
     for k, trial in enumerate((amplitude, amplitude * AMPLITUDE_STEP)):
         xout = level + abs(network.pin_ratio(y)) * trial
         start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level)
-        table = run_macro(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES * PERIOD,
-                          step, "v(xin) v(xout)")
+        table = probe(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES, step)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
         edges = edges[edges >= GROWTH_FROM * PERIOD]
@@ -273,8 +293,7 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     for shift in (0.0, 0.005):
         xin = level - amplitude + shift
         start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level)
-        table = run_macro(folder, f"probe{len(probes)}", vdd, vlogic, start,
-                          PROBE_CYCLES * PERIOD, step, "v(xin) v(xout)")
+        table = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
         probes.append((xin, *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
     (x0, in0, out0), (x1, in1, out1) = probes
     slope = ((in1 - out1) - (in0 - out0)) / (x1 - x0)
@@ -299,17 +318,26 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600
                                                     rises, DRIFT_SPAN)
     _, _, swing, swing_drift = measure.window_stats(time, table["v(xin)"], rises, DRIFT_SPAN)
     first, last = rises[0], rises[-1]
+    fundamental = abs(measure.phasor(time, table["v(xin)"], frequency, first, last))
     powers = {"vddo": -vdd * measure.average(time, table["i(vddo)"], first, last),
               "vddl": -vlogic * measure.average(time, table["i(vddl)"], first, last),
               "trim": sum(-((32 >> k) & 1) * vlogic
                           * measure.average(time, table[f"i(v.xtrim.v{k})"], first, last)
                           for k in range(6))}
     return {"frequency": frequency, "duty": duty, "split": split, "split_drift": split_drift,
-            "swing": swing, "swing_drift": swing_drift, "powers": powers}
+            "swing": swing, "swing_drift": swing_drift, "fundamental": fundamental,
+            "powers": powers}
 
 
-def steady_start(folder, vdd, vlogic, step=STEP):
-    """The release state of the steady oscillation at code 32, printing the figures found on the way."""
+def steady(result):
+    """Whether the window's split and swing stay within their drift gates."""
+    return (abs(result["split_drift"]) <= SPLIT_DRIFT_LIMIT
+            and abs(result["swing_drift"]) <= SWING_DRIFT_LIMIT)
+
+
+def release_point(folder, vdd, vlogic, step=STEP):
+    """Pin admittance, zero-growth amplitude, DC level, VS and the plate balance function,
+    printing the figures found on the way. The probes run at PROBE_STRIDE times `step`."""
     y, vin_op = small_signal(folder, vdd, vlogic)
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
     states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
@@ -318,6 +346,13 @@ def steady_start(folder, vdd, vlogic, step=STEP):
     plate_level = off_plate_balance(folder, vdd, vlogic)
     amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
     print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
+    return y, amplitude, level, supply, plate_level
+
+
+def steady_start(folder, vdd, vlogic, step=STEP):
+    """The release state of the steady oscillation at code 32, printing the figures found on
+    the way. The probes run at PROBE_STRIDE times `step`."""
+    y, amplitude, level, supply, plate_level = release_point(folder, vdd, vlogic, step)
     return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
 
 
@@ -334,8 +369,7 @@ def main():
         print(f"power_{name}_nw = {value * 1e9:.4g}")
     offset_ppm = (result["frequency"] / network.F_TARGET - 1) * 1e6
     power_nw = sum(result["powers"].values()) * 1e9
-    if (abs(result["split_drift"]) > SPLIT_DRIFT_LIMIT
-            or abs(result["swing_drift"]) > SWING_DRIFT_LIMIT):
+    if not steady(result):
         print("error: the oscillation is not in its steady state over the window, "
               "so no frequency, duty or power is given")
         print(f"note: unjudged, {offset_ppm:.2f} ppm, duty {result['duty']:.2f} %, "

@@ -118,3 +118,18 @@ def test_growth_needs_four_positive_amplitudes():
         measure.growth([0.1, 0.1, 0.1])
     with pytest.raises(measure.MeasurementError):
         measure.growth([0.1, 0.1, -0.1, 0.1])
+
+
+@pytest.mark.parametrize("ramp", [0.0, 5e-9])
+def test_phasor_of_a_sine_on_a_settling_bias(ramp):
+    time = uneven_time(4 / 32768.0, 20000)
+    omega = 2 * np.pi * 32768.0
+    signal = 1e-9 + ramp * time / time[-1] + 3e-9 * np.sin(omega * time) - 2e-9 * np.cos(omega * time)
+    value = measure.phasor(time, signal, 32768.0, time[0], time[-1])
+    assert value == pytest.approx(-2e-9 - 3j * 1e-9, rel=1e-3)
+
+
+def test_phasor_needs_samples():
+    time = np.linspace(0, 1e-4, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.phasor(time, np.sin(time), 32768.0, 0, 1e-4)

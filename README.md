@@ -37,41 +37,52 @@ it.
 ## Results
 
 All figures are on the extracted core, with the banks and fixed MIMs as
-schematics. The oscillate rows and `pin_split` come from `signoff sim` runs of
-their benches at every point, after the free-running transients got tighter
-current tolerances (`abstol=1e-15 reltol=1e-5`); the other rows come from the
-previous CI run of `make check` on a clean clone with an empty HOME (57 min on
-8 cores), whose benches this change did not touch. Every simulation runs with
-`vntol=1e-10`. What is not met or not built stands in `signoff/pending`.
+schematics, from the CI run of `make check` on a clean clone with an empty
+HOME (CI_TIME on 8 cores). Every simulation runs with `vntol=1e-10`. The
+trim rows come from the Python model, whose pins and banks are block runs at
+each row's corner. What is not met or not built stands in `signoff/pending`.
 
 | row | limit | figure | bench and points |
 |---|---|---|---|
-| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C (CI) |
-| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V (CI) |
-| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C (CI) |
-| pin_split (project row) | at most 2 mV | 0.033 mV worst (ss 0 C) | negres, every corner, 0 and 70 C (signoff sim) |
-| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner (CI) |
-| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner (CI) |
-| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner (CI) |
-| clock_typ | +/-100 ppm | -33.3 ppm | oscillate, tt 25 C (signoff sim) |
-| power | at most 150 nW | 89.5 nW | oscillate, tt 25 C (signoff sim) |
-| clock_corners | +/-200 ppm | -68.6 to +4.6 ppm | oscillate, every corner, 0 and 70 C (signoff sim) |
-| duty | 40-60 % | 49.9 to 58.1 % (58.1 % at ss 0 C) | oscillate, every corner, 0 and 70 C (signoff sim) |
-| min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt (CI) |
-| jitter (stretch) | none | 1.21 ns | jitter, tt (CI) |
+| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C |
+| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V |
+| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
+| pin_split (project row) | at most 2 mV | 0.033 mV worst (ss 0 C) | negres, every corner, 0 and 70 C |
+| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner |
+| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner |
+| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner |
+| clock_typ | +/-100 ppm | -33.27 ppm | oscillate, tt 25 C |
+| power | at most 150 nW | 89.5 nW | oscillate, tt 25 C |
+| clock_corners | +/-200 ppm | -68.53 to +4.67 ppm | oscillate, every corner, 0 and 70 C |
+| duty | 40-60 % | 49.91 to 58.13 % (58.13 % at ss 0 C) | oscillate, every corner, 0 and 70 C |
+| trim_up | at least 100 ppm | 62.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_down | at least 100 ppm | 71.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_step | at most 9 ppm | 3.93 ppm worst | model, every corner, 0 and 70 C |
+| trim_monotonic | at least 0 ppm | 1.60 ppm least step | model, every corner, 0 and 70 C |
+| trimmed_error | at most 5 ppm | 55.4 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
+| model_agreement | at most 5 ppm | AGREEMENT_FIGURE | agreement, tt 25 C |
+| min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
+| jitter (stretch) | none | 1.21 ns, an estimate | jitter, tt |
 
 The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
 planted layout fault and its power row. The pseudo-resistor fault (wells on
-VSS) splits the pins by 2.4-4.9 mV at tt, which `pin_split` fails
-(`signoff sim ... negres` on a patched copy). The trim rows wait for the
-model; the fixed load is not re-centred, because each of the three splits
-of it tried that raises the tt clock pushes the pushing row past 5 ppm
-(design failures).
+VSS) fails `pin_split`, and a bank unit wired to the wrong bit fails
+`trim_monotonic` (its least step reads -2.6 to -3.7 ppm in the model).
+
+The model misses three trim rows. Near its steady swing the amplifier's XOUT
+rises past VS, and the clock falls about 0.9 ppm per mV of swing; the swing
+grows as the code falls, which compresses the trim range, and shrinks as the
+temperature rises, which moves the trimmed clock. Larger bank units widen
+the range but raise pushing at ss 0 C past 5 ppm. The attempts are in
+doc/design_failures.rst. The oscillate window at tt 25 C lies about 2.2 ppm
+above the steady clock (bound 4.4 ppm, `make window-later`).
 
 ## Commands
 
     make demo     # the typical oscillate run: frequency, duty, amplitude and power
     make check    # netlists from source, pytest, then signoff run on every configuration
+    make plots    # the datasheet's plots from the last signoff run of frisk_tick
+    python3 -m frisk_tick.trim 16 F16 48 F48   # the tester's trim code from two measurements
 
 `make check` is the test command of CI (`.ci/run`). It needs `signoff`, the
 project's sign-off tool, on PATH, with xschem, ngspice and the sky130A kit under
@@ -95,7 +106,7 @@ records, are `make crossings`, `make powerup`, `make trimchange`,
 | spice/ | frisk_core.spice, frisk_tick.spice (hand-written), netlists from xschem |
 | layout/ | the core's Magic script and the PNG plot script |
 | benches/ | ngspice decks, fixtures, the post script that fails a run on a transient operating point, and runs/ for the runs outside CI |
-| frisk_tick/ | measurement code, the oscillate and jitter command benches, and the long and halved-step oscillate runs |
+| frisk_tick/ | the model (`model.py`), the trim procedure (`trim.py`), their block runs, measurement code, the command benches (oscillate, model, agreement, jitter) and the window runs |
 | tests/ | pytest, its cases, and the planted faults (patches) |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, device survey, design failures |
+| doc/ | datasheet and its plots with their script, design review, device survey, design failures |
