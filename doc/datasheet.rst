@@ -158,7 +158,9 @@ extracted core and the schematic banks at each row's corner.
      - 4.6 ppm at ff 0 C to 55.4 ppm at ff 70 C; 10.1 ppm at tt 0 C
      - ``model`` (CI)
    * - model against the transistors, code 32
-     - AGREEMENT_TEXT
+     - 2.25 ppm at tt 25 C: -35.52 ppm from the model at the window's 156.9 mV
+       fundamental against -33.27 ppm from the transient; the model's steady
+       state is 173.8 mV and -50.26 ppm
      - ``agreement`` (CI)
    * - pin load at code 32
      - C1 3.89 pF, C2 2.95 pF, 142 fF between the pins at tt; small-signal
@@ -168,7 +170,9 @@ extracted core and the schematic banks at each row's corner.
      - 54.9 nW at tt, 43.8 nW at ss, 70.7 nW at ff
      - ``make figures`` (``idle``)
    * - period jitter estimate (stretch)
-     - 1.21 ns at tt, from .noise at the bias
+     - 1.21 ns at tt, from .noise at the bias; no periodic noise analysis
+       exists in ngspice, so the comparator's switching and the
+       large-signal bias are not counted
      - ``jitter`` (CI)
 
 The plots are drawn by ``make plots`` (``doc/plots.py``) from the CI run's

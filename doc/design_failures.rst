@@ -635,15 +635,17 @@ ff/0 C (MIM low, the least range), schematic banks on the extracted core:
      - +62.8 and -71.8 ppm
    * - units 4.7 um, fixed 14.6 and 17.9 um (code 32 load kept)
      - 6.53 ppm
-     - +109.6 and -99.2 ppm
+     - +68.0 and -99.7 ppm, one step of -0.17 ppm
    * - units 4.3 um, fixed 18.0 and 20.8 um (code 32 load kept)
      - 5.42 ppm
-     - RANGE_B
+     - +68.3 and -83.9 ppm
    * - units 4.7 um, fixed 20.5 and 23 um (clock moved down)
      - 4.68 ppm
      - +86.8 and -96.3 ppm
 
-No size meets the trim range at ff and pushing at ss/0 C together, so
+Larger units move the range down more than they widen it: with the load at
+code 32 kept, code 0 carries less and swings higher, so its clock falls
+further. No size meets the trim range at ff and pushing at ss/0 C together, so
 ``trim_up`` and ``trim_down`` stay pending until the pushing margin is raised
 and the swing's hold on the frequency is reduced (an amplitude limit below the
 point where XOUT reaches VS).

@@ -60,7 +60,7 @@ each row's corner. What is not met or not built stands in `signoff/pending`.
 | trim_step | at most 9 ppm | 3.93 ppm worst | model, every corner, 0 and 70 C |
 | trim_monotonic | at least 0 ppm | 1.60 ppm least step | model, every corner, 0 and 70 C |
 | trimmed_error | at most 5 ppm | 55.4 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
-| model_agreement | at most 5 ppm | AGREEMENT_FIGURE | agreement, tt 25 C |
+| model_agreement | at most 5 ppm | 2.25 ppm (model -35.52, transient -33.27 ppm) | agreement, tt 25 C |
 | min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
 | jitter (stretch) | none | 1.21 ns, an estimate | jitter, tt |
 
