@@ -51,6 +51,8 @@ def main():
     print(f"small_signal_code32_ppm = {model.ppm(model.frequency(y_mid)):.5g}")
     print(f"pulling_ppm = {model.ppm(model.frequency(y_mid)) - model.ppm(model.pulling(y_mid, 0.0)):.4g}")
     print(f"gm_ns = {gm * 1e9:.4g}")
+    pins = [(y_mid[k, k] + y_mid[0, 1]).imag / model.OMEGA for k in (0, 1)]
+    print(f"gm_critical_ns = {model.critical_gm(*pins) * 1e9:.4g}")
     print(f"startup_margin_code63 = {margins[63]:.4g}")
     if by_rail:
         print(f"model_pushing_ppm = {model.pushing_ppm(by_rail[0], by_rail[-1]):.4g}")
