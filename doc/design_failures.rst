@@ -551,6 +551,21 @@ extracted core), gives -33.05 ppm and 54.31 % duty: 0.22 ppm above the bench's
 -33.27 ppm with the same duty, the window drifting -0.007 mV. Before the change
 the same pair stood 0.21 ppm apart. That run took 61 min.
 
+CI time
+-------
+The faster probes took the slowest oscillate point from about 50 to 21 min,
+but ``make check`` on a clean clone with an empty HOME took 3429 s (57 min on
+8 cores), against the 53 min before and the 35 min aimed at. signoff runs
+every (bench, point) of a configuration in one pool, queued in the order of
+the locked rows. The seven oscillate points start together after the
+mismatch samples, the model's six points wait for a free core, and the
+agreement bench (its own oscillate transient, 20 min, then the model at
+tt/25 C, 5 min) starts only when the oscillate points end, so the rows took
+2579 s. The faults then took 838 s, most of it the bank fault's six model
+runs (about 10 min each, in parallel). The path left to shorten is the
+agreement's transient and the model's second characterisation at 25 C; this
+change did not attempt it.
+
 The window against the steady state
 -----------------------------------
 The long run that was to compare the window with one 1000 cycles later

@@ -329,7 +329,10 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        ``itl1=2000``; the window is unchanged. The slowest point takes
        21.2 min and tt/25 C moved by 0.07 ppm and 0.006 % of duty
        (``signoff sim``, extracted; design failures, Oscillate bench
-       time). ``make step-halved`` stands 0.22 ppm from it.
+       time). ``make step-halved`` stands 0.22 ppm from it. With the model
+       and agreement benches and the bank fault added, ``make check`` on a
+       clean clone took 3429 s, still over the aim (design failures, CI
+       time).
      - Wall time of ``make check``, printed by ``.ci/run``.
    * - 31
      - The long-window run (``make window-later``), ten oscillate windows,

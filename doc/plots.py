@@ -18,17 +18,22 @@ def figures(log):
             re.findall(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$", text, re.M)}
 
 
+POINT = re.compile(r"(tt|ss|ff)_(\d+)C(?:_temp_([\d.]+))?")
+
+
 def points(run, bench):
-    """Each run folder of a bench, keyed by its point name."""
-    found = sorted((run / "spec" / bench).glob("*_temp_*"))
+    """Each run folder of a bench at a corner and temperature (no samples, no other rail),
+    keyed by its point name."""
+    found = sorted(folder for folder in (run / "spec" / bench).glob("*")
+                   if POINT.fullmatch(folder.name))
     if not found:
         raise SystemExit(f"no {bench} runs under {run}")
     return {folder.name: folder for folder in found}
 
 
 def label(point):
-    corner, temp = re.match(r"(\w+?_\d+C)_temp_([\d.]+)", point).groups()
-    return f"{corner[:2]} {float(temp):g} C"
+    process, corner_temp, temp = POINT.fullmatch(point).groups()
+    return f"{process} {float(temp if temp is not None else corner_temp):g} C"
 
 
 def table(path):
