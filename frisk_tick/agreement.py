@@ -6,7 +6,7 @@ from . import characterise, model, oscillate, spice
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, vlogic = characterise.corner()
+    vdd, vlogic = oscillate.corner()
     start = oscillate.steady_start(folder / "transient", vdd, vlogic)
     result = oscillate.transient(folder / "transient", vdd, vlogic, start)
     # the model's swings are sines at XIN, so the window is matched by its fundamental

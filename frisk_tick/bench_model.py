@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, model, spice, trim
+from . import characterise, model, oscillate, spice, trim
 
 TRIM_TEMP = 25.0
 LM_SPAN_PPM = 80
@@ -27,7 +27,7 @@ def trimmed_error(at_trim, here):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, vlogic = characterise.corner()
+    vdd, vlogic = oscillate.corner()
     temp = characterise.temperature()
     here = characterise.macro(folder / "row", vdd, vlogic)
     if temp == TRIM_TEMP:
@@ -74,8 +74,8 @@ def main():
     np.savetxt(folder / "model_trim.csv", np.array(rows), delimiter=",",
                header="lm_ppm,code,error_ppm", comments="", fmt=["%.1f", "%d", "%.4f"])
     codes = [code for _, code, _ in rows]
-    print(f"trim_codes = {min(codes)}")
-    print(f"trim_codes_high = {max(codes)}")
+    print(f"trim_code_low = {min(codes)}")
+    print(f"trim_code_high = {max(codes)}")
     for name, value in model.trim_figures(frequencies).items():
         print(f"{name} = {value:.5g}")
     print(f"trimmed_error_ppm = {worst:.4g}")

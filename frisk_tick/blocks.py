@@ -177,12 +177,11 @@ def swing_admittance(y, swing):
     return changed
 
 
-def swing_at(folder, vdd, vlogic, amplitude, found, states, plate_level):
-    """One more emulated swing, its level search started from the nearest one found."""
+def swing_at(folder, vdd, vlogic, amplitude, guess, states, plate_level):
+    """The balanced swing at an amplitude, its level search started from `guess`."""
     states = np.asarray(states)
-    nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
     supply = float(np.interp(amplitude, states[:, 0], states[:, 3]))
-    return balanced_swing(folder, vdd, vlogic, amplitude, nearest.level, supply, plate_level)
+    return balanced_swing(folder, vdd, vlogic, amplitude, guess, supply, plate_level)
 
 
 def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
@@ -191,15 +190,11 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     and a third at the secant's estimate."""
     states = np.asarray(states)
     describing = oscillate.steady_state(y, states)[0]
-
-    def run(amplitude, guess):
-        supply = float(np.interp(amplitude, states[:, 0], states[:, 3]))
-        return balanced_swing(folder, vdd, vlogic, amplitude, guess, supply, plate_level)
-
     found = []
     guess = float(np.interp(describing, states[:, 0], states[:, 1]))
     for factor in AMPLITUDE_FACTORS:
-        found.append(run(describing * factor, guess))
+        found.append(swing_at(folder, vdd, vlogic, describing * factor, guess, states,
+                              plate_level))
         guess = found[-1].level
     (a0, m0), (a1, m1) = ((s.amplitude, crystal_margin(swing_admittance(y, s))) for s in found)
     if m1 == m0:
@@ -208,5 +203,5 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     if not 0.5 * a0 <= steady <= 2 * a1:
         raise measure.MeasurementError(f"steady amplitude {steady * 1e3:.0f} mV lies far "
                                        f"outside {a0 * 1e3:.0f}-{a1 * 1e3:.0f} mV")
-    found.append(run(steady, found[-1].level))
+    found.append(swing_at(folder, vdd, vlogic, steady, found[-1].level, states, plate_level))
     return sorted(found, key=lambda s: s.amplitude)

@@ -7,10 +7,6 @@ RAILS = (0.55, 0.65)
 SPAN_MARGIN = 0.03
 
 
-def corner():
-    return oscillate.corner()
-
-
 def temperature():
     try:
         return float(os.environ["SIGNOFF_TEMP"])
@@ -36,7 +32,8 @@ def macro(folder, vdd, vlogic):
         amplitude = built().steady_amplitude(code)
         low, high = min(s.amplitude for s in found), max(s.amplitude for s in found)
         if amplitude < low * (1 - SPAN_MARGIN) or amplitude > high * (1 + SPAN_MARGIN):
-            found.append(blocks.swing_at(folder, vdd, vlogic, amplitude, found, states,
+            nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
+            found.append(blocks.swing_at(folder, vdd, vlogic, amplitude, nearest.level, states,
                                          plate_level))
     return built()
 
