@@ -622,6 +622,17 @@ used. The agreement bench therefore compares the model with the transient at
 the window's own XIN fundamental, and prints the model's steady amplitude and
 frequency beside it.
 
+Model pushing at ss/0 C
+-----------------------
+The model's pushing takes the small-signal pins at 0.55 and 0.65 V. Taking
+five rails in one deck, each operating point started from the last, failed at
+ss/0 C: the AC run's own operating point at 0.65 V fell through gmin and
+source stepping to a transient one, and the pins split by 3.5 mV there. With
+fresh operating points at 0.6 V Newton ran past 5 min at ``itl1`` 100000. Each
+rail is now a deck of its own with ``itl1`` 2000, and a rail that still fails
+leaves the model's pushing out with a note, since no row reads it (the
+pushing row is judged by ``pushing``). In the CI run every corner gave it.
+
 Trim range compressed by the swing
 ----------------------------------
 The steady swing grows as the code falls, because the load's critical

@@ -295,7 +295,7 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        every corner. Today the duty is 49.9 to 58.1 % over the corners
        (``signoff sim ... oscillate``, extracted).
      - ``duty`` (``oscillate``); the forced-sine bench with samples, not
-       built yet.
+       built yet (``signoff/pending``, duty_mismatch).
    * - 28
      - The comparator output's wiring doubled the macro's power. CMP runs
        through all four comparator and buffer rows and carries 36 fF (review,
