@@ -88,7 +88,7 @@ print c_code0_pf c_code32_pf c_code63_pf
 print step_max_ff step_min_ff step_mean_ff c_off_unit_ff
 print r_series_code63_kohm g_code0_ns
 
-* switched-off plates float on leakage: lsb and an msb unit at code 0
+* switched-off plates float on leakage: lsb and msb units at code 0
 alter vselect0 dc = 0
 alter vselect1 dc = 0
 alter vselect2 dc = 0
@@ -96,8 +96,8 @@ alter vselect3 dc = 0
 alter vselect4 dc = 0
 alter vselect5 dc = 0
 op
-let v_off_lsb_mv = v(xbank.plate0_0)*1e3
-let v_off_msb_mv = v(xbank.plate5_0)*1e3
+let v_off_lsb_mv = v(xbank.plate0)*1e3
+let v_off_msb_mv = v(xbank.plate5)*1e3
 print v_off_lsb_mv v_off_msb_mv
 .endc
 .end

@@ -4,8 +4,8 @@ frisk-tick datasheet
 frisk-tick sustains a 32.768 kHz crystal between XIN and XOUT with a
 current-fed Schmitt-trigger amplifier and delivers a full-swing clock on CLK.
 The core is drawn (``make layout``) and every figure below comes from ngspice
-with the sky130A models on the core's extracted netlist (capacitance only),
-unless it says schematic; the trim banks and the fixed load MIMs are not drawn
+with the sky130A models on the core's extracted netlist (capacitance only,
+parallel fingers merged), unless it says schematic; the trim banks and the fixed load MIMs are not drawn
 and enter as schematics. Each figure names the run that made it. Corner names
 are those of the sign-off configuration (tt_025C: tt, 0.6 V, 1.8 V; ss_000C:
 ss, 0.55 V, 1.62 V, MIM high; ff_070C: ff, 0.65 V, 1.98 V, MIM low).
@@ -77,8 +77,9 @@ Blocks
    * - frisk_buf
      - four current-limited inverters, starved on alternate sides
    * - frisk_capbank
-     - 63 units of 3.95 x 3.95 um MIM, each with its own 0.42/0.15 um switch;
-       33.2 fF a step at tt (``make blocks``, schematic)
+     - 63 units of 3.95 x 3.95 um MIM, each with its own 0.42/0.15 um switch,
+       one multiplied instance per bit; 33.2 fF a step at tt (``make blocks``,
+       schematic)
 
 The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
 ``frisk_tick``.

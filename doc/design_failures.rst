@@ -566,6 +566,20 @@ runs (about 10 min each, in parallel). The path left to shorten is the
 agreement's transient and the model's second characterisation at 25 C; this
 change did not attempt it.
 
+The simulations themselves were slow because of the netlist's size, not its
+settings. Magic writes every finger as its own device, 277 in the core (120 of
+them the buffer's 0.42/0.15 um footers), and each bank had 63 unit MIMs with
+their switches. The benches now simulate Magic's netlist with parallel fingers
+merged (``m`` for the current, ``mult`` for the mismatch, junctions averaged;
+65 devices, which signoff's netgen matches to the schematic) and a bank with
+one multiplied instance per bit. A five-cycle window at tt/25 C went from
+36.4 s to 7.7 s, with XIN within 0.3 uV and the periods within 0.003 ppm of
+the old netlist's. With ``signoff sim`` on one core the tt/25 C oscillate
+point took 200 s instead of 1050 s (-33.34 ppm, 89.50 nW) and a model point
+118 s instead of about 460 s (tt/0 C: trim_up 78.51 ppm, trimmed_error 10.06
+ppm, against 78.7 and 10.1); the bank fault still fails trim_monotonic there
+(-2.58 ppm).
+
 The window against the steady state
 -----------------------------------
 The long run that was to compare the window with one 1000 cycles later
@@ -624,11 +638,12 @@ frequency beside it.
 
 Model pushing at ss/0 C
 -----------------------
-The model's pushing takes the small-signal pins at 0.55 and 0.65 V. Taking
-five rails in one deck, each operating point started from the last, failed at
-ss/0 C: the AC run's own operating point at 0.65 V fell through gmin and
-source stepping to a transient one, and the pins split by 3.5 mV there. With
-fresh operating points at 0.6 V Newton ran past 5 min at ``itl1`` 100000. Each
+The model's pushing takes the small-signal pins at 0.55 and 0.65 V. At
+ss/0 C a deck with five rails, each operating point started from the last,
+hung, and a deck with the two rails failed: the AC run's own operating point
+at 0.65 V fell through gmin and source stepping to a transient one, and the
+pins split by 3.5 mV there. A fresh operating point at 0.6 V ran Newton past
+5 min at ``itl1`` 100000. Each
 rail is now a deck of its own with ``itl1`` 2000, and a rail that still fails
 leaves the model's pushing out with a note, since no row reads it (the
 pushing row is judged by ``pushing``). In the CI run every corner gave it.

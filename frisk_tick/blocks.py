@@ -112,9 +112,7 @@ def emulate(folder, name, vdd, vlogic, amplitude, level, supply, plate_level):
               # stepping fail; newton itself can spend minutes there, as in the releases
               f".ic v(xdut.xcore.vs)={supply}", f".option itl1={oscillate.RELEASE_ITERATIONS}"]
     for bank, swing in (("in", amplitude), ("out", OUT_SWING * amplitude)):
-        for bit in range(5):
-            for index in range(2 ** bit):
-                lines.append(f".ic v(xdut.xbank_{bank}.plate{bit}_{index})={plate_level(swing)}")
+        lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={plate_level(swing)}" for bit in range(5)]
     stop = EMULATION_CYCLES * PERIOD
     lines += [".control", "set num_threads=1", "save i(vsense) v(xout)",
               f"tran {EMULATION_STEP} {stop} 0 {EMULATION_STEP}",

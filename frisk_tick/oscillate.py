@@ -220,9 +220,7 @@ def released(folder, name, vdd, vlogic, start, stop, step, saved, options, timeo
         f".option itl1={RELEASE_ITERATIONS}"]
     # off units of code 32, bits 0-4
     for bank in ("in", "out"):
-        for bit in range(5):
-            for index in range(2 ** bit):
-                lines.append(f".ic v(xdut.xbank_{bank}.plate{bit}_{index})={start['plate_' + bank]}")
+        lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={start['plate_' + bank]}" for bit in range(5)]
     lines += [".control", "set num_threads=1", f"save {saved}",
               f"tran {step} {stop} 0 {step}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

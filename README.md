@@ -26,8 +26,9 @@ load capacitance.
 
 The leaf cells are xschem schematics. The core (amplifier with its CVS,
 mirror, pseudo-resistor, comparator and buffer) is drawn by one Magic script,
-`layout/frisk_core.tcl` (`make layout`), and every bench simulates its
-extracted netlist (capacitance only); the two trim banks and the fixed load
+`layout/frisk_core.tcl` (`make layout`), and every bench simulates Magic's
+extracted netlist of it (capacitance only) with its parallel fingers merged
+into multiplied devices (`make extracted`); the two trim banks and the fixed load
 MIMs are not drawn yet and enter as schematics. The datasheet
 (doc/datasheet.rst) gives ports, sizes and every figure with the run that made
 it.
@@ -92,8 +93,8 @@ means every failure is listed in `signoff/pending`, which CI prints.
 
 Other targets: `make netlist` (xschem to spice/), `make test` (pytest),
 `make survey` (the device survey), `make blocks` (the comparator, buffer and
-bank block benches), `make layout` (the core's GDS, which `make check` builds
-first) and `make layout-png` (doc/frisk_core.png, through KLayout's Python
+bank block benches), `make layout` (the core's GDS), `make extracted` (its
+merged netlist, which `make check` builds first) and `make layout-png` (doc/frisk_core.png, through KLayout's Python
 module in `PYTHON_EXE`). The runs outside CI, whose results the design review
 records, are `make crossings`, `make powerup`, `make trimchange`,
 `make hysteresis-vs`, `make step-halved` and `make window-later` (all of them:
