@@ -237,8 +237,8 @@ set an_w 15 ;# nmos finger width, mn0 and mn1
 set an_l 1
 set mn0_nf 18
 set mn1_nf 6
-set ap_w 25 ;# pmos finger width, mp0 and mp1
-set ap_l 1
+set ap_w 10 ;# pmos finger width, mp0 and mp1
+set ap_l 0.6
 set mp0_nf 6
 set mp1_nf 2
 set fb_l 15 ;# feedback devices mn2, mp2 at 0.42 um

@@ -9,16 +9,16 @@ C {iopin.sym} -200 -280 0 0 {name=p2 lab=VS}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=XIN}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=XOUT}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 W=50 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 W=20 L=0.6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {outer, a third of the inner stack} -60 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=VS}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=XIN}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=P}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=NW}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MP0 W=150 L=1 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=21.75 as=29 pd=151.74 ps=202.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {inner, 6 units of 25/1; wells on iref track the pmos threshold, so vs fits at ss 0 C and ff 70 C} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MP0 W=60 L=0.6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {inner, 6 units of 10/0.6; wells on iref track the pmos threshold, so vs fits at ss 0 C and ff 70 C; small gates keep the xin capacitance from following the well and the rail; at L = 0.5 vs falls too low at ff 70 C} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=P}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=XIN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=XOUT}
