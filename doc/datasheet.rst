@@ -60,8 +60,8 @@ Blocks
    * - Cell
      - Contents
    * - frisk_amp
-     - lvt stacks, pMOS 50 + 150 um and nMOS 90 + 270 um at L = 1 um
-       (outer device a third of the inner), regular-Vt 0.42/15 um feedback
+     - lvt stacks, pMOS 20 + 60 um at L = 0.6 um and nMOS 90 + 270 um at
+       L = 1 um (outer device a third of the inner), regular-Vt 0.42/15 um feedback
        devices, pMOS wells on IREF, CVS of four 35 x 35 um MIM units
    * - frisk_mirror
      - lvt pMOS units of 10/8 um, 1.25 nA each: diode 4, VS 5 (6.25 nA),
@@ -87,7 +87,7 @@ The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
 Layout
 ------
 
-``frisk_core`` (all of the above but the banks) is 170.8 x 84.9 um, 14,433
+``frisk_core`` (all of the above but the banks) is 170.8 x 84.9 um, 14,602
 um2. DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
 signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
 with dummies apart at both ends, the mirror's 13 units run common-centroid

@@ -291,9 +291,223 @@ only the solver's path, and their figure at the bench's conditions is 4.82 to
 4.90 ppm against 4.68 ppm, because the pins' split at the operating point lands
 0.1 to 0.24 mV elsewhere, inside ngspice's default ``reltol`` of 1e-3. They
 compare with each other, and the row's margin of 0.32 ppm is only about 1.5
-times that spread. Raising the mirror's drop at ss/0 C, then re-centring the
-fixed load, is later design work, as is a smaller change of the XIN capacitance
-with the rail. A cascode has no room under 0.55 V.
+times that spread. A cascode has no room under 0.55 V. The row now has more
+margin from a smaller pMOS gate area in the amplifier (see "Pushing through the
+amplifier's pMOS gate area" below).
+
+Pushing through the amplifier's pMOS gate area
+----------------------------------------------
+The committed core of 25/1 um pMOS fingers gave 4.68 ppm at ss/0 C, 4.28 ppm
+at tt/0 C and 4.22 ppm at ff/70 C, all at code 0 (``signoff sim ... pushing``,
+extracted). The aim was at most 4 ppm at every corner, to leave room in the row
+for moving the fixed load. Scratch copies of the bench on the same extracted
+netlist, with the amplifier's pMOS wells held by a fixed source at their value
+on 0.55 V, show that the wells' tracking of the rail sets most of the figure
+at every corner, and not only at ss/0 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pushing, code 0
+     - Wells held
+   * - ss/0 C
+     - 4.68 ppm
+     - 1.47 ppm
+   * - tt/0 C
+     - 4.28 ppm
+     - 1.02 ppm
+   * - ff/0 C
+     - 3.19 ppm
+     - 0.92 ppm
+   * - ff/70 C
+     - 4.22 ppm
+     - 0.60 ppm
+
+Holding the wells at a fixed 307 mV below VS instead (an ideal source, the
+forward bias of ss/0 C) gave 1.41 ppm at ss/0 C, but the start-up margin fell
+to -2.2 Rm at tt/70 C and ff/70 C. With that forward bias the hot pMOS conduct
+6.25 nA with almost no drain voltage. A real well bias that follows VS would
+also need its own current and a sink, and was not tried.
+
+The pMOS gate area was cut instead, which lowers both the capacitance that the
+well moves on XIN and the gate voltage the stack needs. Shorter fingers also
+lower VS at every corner, which helps ss/0 C, where the mirror's drop is
+smallest, but hurts ff/70 C. There VS sits only about 70 mV above XIN, so the
+pMOS source-drain voltage at the bias point is about two thermal voltages,
+and below 0.6 um it falls further and the figure at ff/70 C rises steeply.
+Attempts, worst of codes 0, 32 and 63, in scratch copies of ``pushing``,
+``negres`` and ``load`` with the amplifier's pMOS edited in the extracted
+netlist (the wiring of the old drawing), except the last row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pMOS fingers (um)
+     - ss/0 C
+     - tt/0 C
+     - ff/70 C
+     - Least margin
+     - Small-signal offset at tt
+   * - 25/1 (before)
+     - 4.68 ppm
+     - 4.28 ppm
+     - 4.22 ppm
+     - 3.07 Rm
+     - +8.5 ppm
+   * - 25/0.5
+     - 3.70 ppm
+     - 3.09 ppm
+     - 24.0 ppm
+     - 1.07 Rm
+     - not run
+   * - 12.5/1
+     - 5.21 ppm
+     - 2.82 ppm
+     - 2.31 ppm
+     - 3.11 Rm
+     - not run
+   * - 12.5/0.75
+     - 4.13 ppm
+     - 2.78 ppm
+     - 2.82 ppm
+     - 3.12 Rm
+     - +23.6 ppm
+   * - 12.5/0.5
+     - 3.38 ppm
+     - 2.54 ppm
+     - 9.60 ppm
+     - 2.44 Rm
+     - not run
+   * - 10/0.5
+     - 3.25 ppm
+     - 2.44 ppm
+     - 7.06 ppm
+     - 2.75 Rm
+     - +28.6 ppm
+   * - 12/0.7
+     - 4.61 ppm
+     - 3.46 ppm
+     - 2.99 ppm
+     - 3.13 Rm
+     - +24.6 ppm
+   * - 10/0.7
+     - 3.99 ppm
+     - 2.63 ppm
+     - 2.45 ppm
+     - 3.13 Rm
+     - +26.1 ppm
+   * - 8/0.6
+     - 3.97 ppm
+     - 2.35 ppm
+     - 2.59 ppm
+     - 3.13 Rm
+     - +28.7 ppm
+   * - 11/0.6
+     - 3.76 ppm
+     - 2.59 ppm
+     - 3.60 ppm
+     - 3.13 Rm
+     - +26.6 ppm
+   * - 10/0.6
+     - 3.66 ppm
+     - 2.43 ppm
+     - 3.24 ppm
+     - 3.13 Rm
+     - +27.3 ppm
+   * - 10/0.6, drawn and extracted (``signoff sim``)
+     - 3.68 ppm
+     - 3.30 ppm
+     - 3.09 ppm
+     - 3.14 Rm
+     - +30.4 ppm
+
+The margin column is the least ``negres`` figure of ss/0 C, ss/70 C and ff/70 C
+on 0.55 V and tt/70 C on 0.6 V. Two more tries missed. Wider nMOS (20/1 um
+fingers, with 12.5/0.75 um pMOS) gave 3.21, 2.20 and 2.67 ppm, but only by
+adding pin capacitance that does not follow the rail: the small-signal offset
+fell to -3.5 ppm, a move of the fixed load would take that capacitance back,
+and the margin at ss/70 C fell to 2.81 Rm. Three or four outer pMOS fingers
+instead of two, with the 10/0.6 um fingers drawn, lowered VS by 8 to 13 mV and
+gave 3.47 and 3.53 ppm at ss/0 C but 4.06 and 4.97 ppm at ff/70 C. The
+figure is not smooth in the size (12/0.7 um is worse than 12.5/0.75 and
+10/0.7 um), although it is not the solver's noise: 12/0.7 and 10/0.6 um read
+the same with ``reltol=1e-5`` at five of the six points (at ss/0 C the
+operating point failed with it). The scratch copy of 10/0.6 um also reads
+0.9 ppm lower at tt/0 C than the drawn core, so only the drawn core's figures
+stand.
+
+The 10/0.6 um fingers (pMOS 20 + 60 um) are drawn. At ss/0 C and code 0 they
+move the balance between the two mechanisms (scratch copies of ``pushing``
+reading the output units and, for C1, ``load`` at code 32 on both rails):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss/0 C
+     - 25/1 um
+     - 10/0.6 um
+   * - mirror drop, 0.55 V and 0.65 V
+     - 91.6 and 163.1 mV
+     - 83.4 and 155.7 mV
+   * - mirror feed, 0.55 V and 0.65 V
+     - 5.949 and 6.126 nA (+2.98 %)
+     - 5.906 and 6.117 nA (+3.58 %)
+   * - change of C1 between the rails, code 32
+     - -19.6 fF
+     - -3.2 fF
+   * - pushing with the wells held
+     - 1.47 ppm
+     - 2.14 ppm
+   * - pushing
+     - 4.68 ppm
+     - 3.68 ppm
+
+The mirror's drop at ss/0 C fell by 8 mV, so the feed's share of the figure
+grew, while the wells' share fell from about 3.2 to 1.5 ppm. The mirror's
+drop was not raised. More forward body bias and wider pMOS both lower VS at
+ff/70 C as well, where the shorter fingers already leave the least room, and
+a diode whose drain sits at the outputs' drop sets the feed's level on
+0.55 V but not its change with the rail. At ff/70 C the hysteresis bench's gain
+fell from 11.4 to 8.7 (scratch copy of ``hysteresis`` on the old netlist, and
+``signoff sim ... hysteresis``) with Gm at 325 and 320 nS.
+
+The drawn core, every figure from ``signoff sim`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Figure
+   * - ``pushing``
+     - tt, ss and ff at 0 and 70 C
+     - 3.30, 1.44, 3.68, 1.31, 2.23 and 3.09 ppm; worst 3.68 ppm (ss/0 C)
+   * - ``negres``
+     - tt at 0, 25 and 70 C
+     - 4.49, 4.20 and 3.59 Rm
+   * - ``negres``
+     - every corner on 0.55 V, 0 and 70 C
+     - 3.14 Rm worst (ss/70 C)
+   * - ``negres``, 40 samples
+     - ss on 0.55 V, 0 and 70 C
+     - 3.49 Rm worst at 0 C, 3.01 Rm worst at 70 C
+   * - ``hysteresis``
+     - every corner, 0 and 70 C
+     - 0.026 mV worst (ss/0 C)
+   * - ``startup``
+     - every corner, 0 and 70 C
+     - 1.78 ms worst (ss/0 C)
+   * - ``load``
+     - tt/25 C, code 32
+     - +30.4 ppm (C1 3.607 pF, C2 2.926 pF)
+   * - ``oscillate``
+     - tt/25 C, code 32
+     - -12.4 ppm, duty 52.4 %, 89.8 nW
+
+The clock at code 32 rose by 21 ppm at tt/25 C (from -33.3 ppm), because the
+pins lost about 0.28 pF of gate capacitance on XIN. ``signoff run
+signoff/frisk_core.toml`` passes DRC, LVS and the layout fault.
 
 Comparator output too slow once drawn
 -------------------------------------

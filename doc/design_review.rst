@@ -316,9 +316,13 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        feed rises 3.0 % between the rails at 92 mV of mirror drop, which
        gives 1.2 to 1.4 ppm, and IREF's tracking of the rail takes about
        30 fF off XIN, which gives 3.1 to 3.3 ppm (scratch copies of
-       ``pushing``, extracted). Raising the mirror's drop at ss/0 C, then
-       re-centring the fixed load, is later design work.
-     - ``pushing`` at ss/0 C.
+       ``pushing``, extracted). The amplifier's pMOS fingers went from 25/1
+       to 10/0.6 um, which cuts the change of C1 between the rails at ss/0 C
+       and code 32 from -19.6 to -3.2 fF. Pushing is now 3.68 ppm worst
+       (ss/0 C, extracted), although the mirror's drop there fell from 92 to
+       83 mV (design failures, Pushing through the amplifier's pMOS gate
+       area).
+     - ``pushing`` at every corner.
    * - 30
      - CI took 53 min on 8 cores against an aim of 30 (``make check`` on a
        clean clone, 3153 s). Each oscillate point runs 184 cycles at T/3000

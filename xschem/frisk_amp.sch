@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=P}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=NW}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=MP0 W=60 L=0.6 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {inner, 6 units of 10/0.6; wells on iref track the pmos threshold, so vs fits at ss 0 C and ff 70 C; small gates keep the xin capacitance from following the well and the rail; at L = 0.5 vs falls too low at ff 70 C} -60 50 0 0 0.2 0.2 {}
+T {inner, 6 units of 10/0.6: small gates, so the well, which follows the rail, moves little capacitance on xin; shorter leaves vs too low at ff 70 C. wells on iref track the pmos threshold} -60 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=P}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=XIN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=XOUT}
