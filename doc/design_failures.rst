@@ -490,8 +490,8 @@ The drawn core, every figure from ``signoff sim`` on the extracted core:
      - every corner on 0.55 V, 0 and 70 C
      - 3.14 Rm worst (ss/70 C)
    * - ``negres``, 40 samples
-     - ss on 0.55 V, 0 and 70 C
-     - 3.49 Rm worst at 0 C, 3.01 Rm worst at 70 C
+     - every corner on 0.55 V, 0 and 70 C
+     - 3.49 Rm worst at ss/0 C, 3.01 Rm worst of all (ss/70 C)
    * - ``hysteresis``
      - every corner, 0 and 70 C
      - 0.026 mV worst (ss/0 C)
@@ -504,9 +504,15 @@ The drawn core, every figure from ``signoff sim`` on the extracted core:
    * - ``oscillate``
      - tt/25 C, code 32
      - -12.4 ppm, duty 52.4 %, 89.8 nW
+   * - ``model``
+     - tt/25 C
+     - -31.4 ppm steady at code 32, trim range +81.1 and -87.1 ppm,
+       trimmed error 3.04 ppm
 
-The clock at code 32 rose by 21 ppm at tt/25 C (from -33.3 ppm), because the
-pins lost about 0.28 pF of gate capacitance on XIN. ``signoff run
+The clock at code 32 rose by 21 ppm at tt/25 C (from -33.3 ppm), because
+XIN lost about 0.28 pF of gate capacitance (C1 3.886 pF before, ``load``). The
+model was run at tt/25 C only, and the other corners of the trim rows were not
+run again. ``signoff run
 signoff/frisk_core.toml`` passes DRC, LVS and the layout fault.
 
 Comparator output too slow once drawn
