@@ -49,6 +49,9 @@ foreach k 1 2
   foreach name rise1 rise2 rise3 rise4 rise5 fall1 fall2 fall3 fall4 xin_max xin_min xout_max xout_min
     let $name = -1e3
   end
+  foreach name ivddl
+    let $name = 1
+  end
   let half = @vddl[dc]/2
   meas tran rise1 when v(clk)=half rise=1 td=152.6u
   meas tran rise2 when v(clk)=half rise=2 td=152.6u
@@ -60,6 +63,7 @@ foreach k 1 2
   meas tran fall3 when v(clk)=half fall=1 td=rise3
   meas tran fall4 when v(clk)=half fall=1 td=rise4
   meas tran xin_max max v(xin) from=rise1 to=rise5
+  meas tran ivddl avg i(vddl) from=rise1 to=rise5
   meas tran xin_min min v(xin) from=rise1 to=rise5
   meas tran xout_max max v(xout) from=rise1 to=rise5
   meas tran xout_min min v(xout) from=rise1 to=rise5
@@ -74,10 +78,12 @@ foreach k 1 2
     let duty_pct = 100*((fall1 - rise1) + (fall2 - rise2) + (fall3 - rise3) + (fall4 - rise4))/(rise5 - rise1)
     let amp_mv = 1e3*(xin_max - xin_min)/2
     let ratio = (xout_max - xout_min)/(xin_max - xin_min)
+    let power_vddl_nw = -1e9*@vddl[dc]*ivddl
     echo "duty_pct = $&duty_pct"
     echo "duty_{$tag}_pct = $&duty_pct"
     echo "amplitude_{$tag}_mv = $&amp_mv"
     echo "ratio_{$tag} = $&ratio"
+    echo "power_vddl_{$tag}_nw = $&power_vddl_nw"
   else
     echo "error: clock edges missing or out of period at the $tag amplitude"
   end

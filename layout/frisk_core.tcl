@@ -228,9 +228,10 @@ proc pin {name net row} {
 
 # lanes, left to right, in the spine between the amplifier and the logic-rail blocks
 set spine 74.2
-set lanes {VSS VS IREF XIN XOUT IPR IBC VDDL CMP CLK s1 s2 s3 s4 s5 s6}
+# CMP's lane last, beside the rows, so its tracks stay short
+set lanes {VSS VS IREF XIN XOUT IPR IBC VDDL CLK s1 s2 s3 s4 s5 s6 s7 s8 CMP}
 foreach n $lanes { set lx($n) [expr {$spine + 0.8 * [lsearch $lanes $n]}] }
-set right [expr {$lx(s6) + 1.2}]
+set right [expr {$lx(CMP) + 1.2}]
 
 # amplifier
 set an_w 15 ;# nmos finger width, mn0 and mn1
@@ -292,9 +293,9 @@ r li [expr {$ring0 + 0.04}] [expr {$tb + 0.04}] [expr {$amp_x1 - 0.04}] [expr {$
 ringtie AN VSS $ring0
 
 # buffer: current-starved chain, nmos then pmos; long devices in groups with taps between
-set ml1_nf 24 ;# 0.42/0.15 fingers, stage 1 foot
-set ml3_nf 96 ;# stage 3 foot
-set ml4_nf 24 ;# 1/0.35 fingers, stage 3 head
+set ml1_nf 12 ;# 0.42/0.15 fingers, stage 1 foot
+set ml3_nf 32 ;# stage 3 foot
+set ml4_nf 12 ;# 1/0.35 fingers, stage 3 head
 set grp 24    ;# fingers a group
 proc fingers {a b nf} {
     set s {}
@@ -310,12 +311,11 @@ proc group {flav w l a b g nf} {
     }
 }
 set bx [expr {$right + 1.0}]
-newrow BN n $bx 2.0 2 {VSS IBC bpb bnb st1 ft1 CMP st2 st3 ft3 CLK}
+newrow BN n $bx 2.0 2 {VSS IBC bpb bnb st1 ft1 st2 st3 ft3 CLK}
 rowset autotap VSS
 tap VSS
-dev nlvt 2 4 {VSS bpb} {IBC}
+dev nlvt 2 2 {VSS bpb} {IBC}
 dev n 0.42 0.15 {VSS bnb VSS bnb VSS} {bnb bnb bnb bnb}
-dev n 0.42 0.15 {ft1 st1} {CMP}
 group nlvt 0.42 0.15 VSS ft1 bnb $ml1_nf
 dev n 0.42 0.15 {VSS st2} {st1}
 dev n 0.42 0.15 {ft3 st3} {st2}
@@ -324,13 +324,12 @@ dev n 0.42 0.15 {VSS CLK} {st3}
 tap VSS
 
 set bp_y [expr {[rowget top BN] + 3.0}]
-newrow BP p $bx $bp_y 1 {VDDL bpb bnb st1 CMP hd2 st2 st3 hd4 CLK kp}
+newrow BP p $bx $bp_y 1 {VDDL bpb bnb st1 hd2 st2 st3 hd4 CLK kp}
 rowset autotap VDDL
 tap VDDL
 dev p 1 4 {VDDL bpb} {bpb}
 dev p 1 4 {VDDL bnb} {bpb}
-dev p 0.42 1 {VDDL st1} {CMP}
-dev p 1 0.35 {VDDL hd2 VDDL hd2 VDDL hd2} {bpb bpb bpb bpb bpb}
+dev p 1 0.35 {VDDL hd2 VDDL} {bpb bpb}
 dev p 0.42 0.35 {hd2 st2} {st1}
 dev p 0.42 0.35 {VDDL st3} {st2}
 set grp 12
@@ -348,15 +347,18 @@ set cin_l 2
 set ct_nf 6  ;# tail, 1/4 fingers
 set cq_nf 8  ;# leak sense, 2/2 fingers
 set cn_y [expr {[rowget top BP] + 3.0}]
-newrow CN n $bx $cn_y 4 {VSS IBC cpb left CMP right upper leak idle hn}
+# CMP: the comparator's output pair and buffer stage 1 side by side at the spine end of the
+# comparator rows, its track lowest beside a supply track
+newrow CN n $bx $cn_y 4 {CMP VSS IBC cpb left right upper leak idle hn ft1 st1}
 rowset autotap VSS
 tap VSS
-# the output's devices first, by the spine: a short output track
 dev n 0.42 0.5 {VSS CMP} {idle}
-# output feedback to upper and left
+# output feedback to upper
 dev nlvt 0.42 1 {hn upper} {CMP}
-dev nlvt 2 2 {VSS hn VSS} {IBC IBC}
+# buffer stage 1, pull-down
+dev n 0.42 0.15 {ft1 st1} {CMP}
 dev n 4 4 {VSS CMP VSS} {left left}
+dev nlvt 2 2 {VSS hn VSS} {IBC IBC}
 dev n 4 4 {VSS left} {left}
 dev n 2.5 2.5 {VSS upper VSS} {right right}
 dev n 2.5 2.5 {VSS right} {right}
@@ -368,12 +370,15 @@ dev nlvt 2 2 {VSS idle} {IBC}
 tap VSS
 
 set cp_y [expr {[rowget top CN] + 3.0}]
-newrow CP p $bx $cp_y $cin_w {VDDL cpb tail left right XIN XOUT upper CMP leak idle hp}
+newrow CP p $bx $cp_y $cin_w {CMP VDDL cpb tail left right XIN XOUT upper leak idle hp st1}
 rowset autotap VDDL
 tap VDDL
+# output feedback to left
 dev p 0.42 1 {hp left} {CMP}
+# buffer stage 1, pull-up
+dev p 0.42 1.7 {VDDL st1} {CMP}
+dev p 2 4 {CMP VDDL} {upper}
 dev p 1 4 {VDDL hp} {cpb}
-dev p 2 4 {VDDL CMP} {upper}
 dev p 2 4 {VDDL upper} {upper}
 dev p 1 4 {VDDL cpb} {cpb}
 set grp 3
@@ -402,10 +407,10 @@ foreach {net devs} {
 }
 
 # mirror: one row of 10/8 units, common centroid, dummies x at the ends;
-# d diode, v output to vs, b output to ibc
+# d diode, v output to vs, b output to ibc (2.5 nA)
 set mu_w 10
 set mu_l 8
-set mu_seq {X X B D V B D V V V D B V D B X X}
+set mu_seq {X X X D V B D V V V D B V D X X X}
 set mir_y [expr {max($amp_top, [rowget top PR] + 2.0) + 4.5}]
 newrow MIR p 4.0 $mir_y $mu_w {VSS VDDO IREF VS IBC IPR}
 # pairs share their source, the middle unit of an odd row stands alone
@@ -450,9 +455,11 @@ lane XOUT $lx(XOUT) {AN AP CP PR}
 lane IPR $lx(IPR) {MIR PR}
 lane IBC $lx(IBC) {MIR CN BN}
 lane VDDL $lx(VDDL) {BP CP}
-lane CMP $lx(CMP) {BN BP CN CP}
+lane CMP $lx(CMP) {CN CP}
+lane st1 $lx(s7) {BN BP CN CP}
+lane ft1 $lx(s8) {BN CN}
 lane CLK $lx(CLK) {BN BP}
-foreach {n a b} {bpb s1 BN bnb s2 BN st1 s3 BN st2 s4 BN st3 s5 BN} {
+foreach {n a b} {bpb s1 BN bnb s2 BN st2 s4 BN st3 s5 BN} {
     lane $n $lx($a) {BN BP}
 }
 foreach {n a} {cpb s1 left s2 right s3 upper s4 leak s5 idle s6} {

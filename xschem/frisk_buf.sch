@@ -9,10 +9,10 @@ C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=IBC}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=IN}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=OUT}
-T {limits about 80, 160, 330 and 800 nA at tt with the drain at mid-rail. The starved side alternates, so every node is held with ibc at zero} -200 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNBP W=2 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {limits about 40, 64, 110 and 400 nA at tt with the drain at mid-rail, tapered from the comparator's few nanoamperes so that no stage crowbars long on a slow input. The starved side alternates, so every node is held with ibc at zero} -200 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNBP W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {a finger of the ibc diode at twice its length: with ibc at 5 nA, about the bias that one finger gave at 2.5 nA} -60 250 0 0 0.2 0.2 {}
+T {one finger of the ibc diode: a tenth of ibc} -60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=pbias}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=IBC}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=VSS}
@@ -39,9 +39,9 @@ C {lab_pin.sym} 280 200 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 320 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=VSS}
 T {stage 1, pull-down starved} 600 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1 W=0.42 L=1.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {1 um: weak, so the trip sits near mid-rail at tt} 540 50 0 0 0.2 0.2 {}
+T {1.7 um: weak, so the trip sits near mid-rail at ss and 1.62 V} 540 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=VDDL}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=stage1}
@@ -53,17 +53,17 @@ C {lab_pin.sym} 620 170 0 1 {name=l21 lab=stage1}
 C {lab_pin.sym} 580 200 0 0 {name=l22 lab=IN}
 C {lab_pin.sym} 620 230 0 1 {name=l23 lab=foot1}
 C {lab_pin.sym} 620 200 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=ML1 W=10.08 L=0.15 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=1.4616 as=1.5834 pd=17.04 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {24 fingers: about 80 nA puts the trip near mid-rail at tt and keeps mismatch near 20 mV} 540 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=ML1 W=5.04 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=0.7308 as=0.8526 pd=8.52 ps=9.94 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {12 fingers: about 40 nA, with the 1.7 um pull-up, puts the trip near mid-rail at ss and 1.62 V} 540 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l25 lab=foot1}
 C {lab_pin.sym} 580 400 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=VSS}
 T {stage 2, pull-up starved} 900 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=ML2 W=5 L=0.35 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=7.74 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {five 1 um fingers} 840 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=ML2 W=2 L=0.35 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {two 1 um fingers} 840 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -230 0 1 {name=l29 lab=VDDL}
 C {lab_pin.sym} 880 -200 0 0 {name=l30 lab=pbias}
 C {lab_pin.sym} 920 -170 0 1 {name=l31 lab=head2}
@@ -97,16 +97,16 @@ C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=stage3}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=stage2}
 C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=foot3}
 C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=ML3 W=40.32 L=0.15 nf=96 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=5.8464 as=5.9682 pd=68.16 ps=69.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {four times ml1 in fingers} 1140 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=ML3 W=13.44 L=0.15 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=1.9488 as=2.0706 pd=22.72 ps=24.14 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {32 fingers} 1140 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 370 0 1 {name=l49 lab=foot3}
 C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 1220 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=VSS}
 T {stage 4, pull-up starved} 1500 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=ML4 W=24 L=0.35 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
-ad=3.48 as=3.77 pd=30.96 ps=33.54 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=ML4 W=12 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {about 0.8 uA: the 20 fF load rises to mid-rail in about 25 ns} 1440 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -230 0 1 {name=l53 lab=VDDL}
 C {lab_pin.sym} 1480 -200 0 0 {name=l54 lab=pbias}

@@ -67,7 +67,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l33 lab=VDDO}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=IREF}
 C {lab_pin.sym} 820 330 0 1 {name=l35 lab=VS}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VDDO}
-T {1.8 V side bias, four units: 5 nA; with two the drawn comparator output could not swing} -20 500 0 0 0.2 0.2 {}
+T {1.8 V side bias, two units: 2.5 nA; the comparator output and buffer stage 1 are drawn side by side, so the output carries little wiring} -20 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MB1 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l41 lab=VDDO}
@@ -80,18 +80,6 @@ C {lab_pin.sym} 220 570 0 1 {name=l45 lab=VDDO}
 C {lab_pin.sym} 180 600 0 0 {name=l46 lab=IREF}
 C {lab_pin.sym} 220 630 0 1 {name=l47 lab=IBC}
 C {lab_pin.sym} 220 600 0 1 {name=l48 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MB3 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 770 0 1 {name=l101 lab=VDDO}
-C {lab_pin.sym} -20 800 0 0 {name=l102 lab=IREF}
-C {lab_pin.sym} 20 830 0 1 {name=l103 lab=IBC}
-C {lab_pin.sym} 20 800 0 1 {name=l104 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=MB4 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 770 0 1 {name=l105 lab=VDDO}
-C {lab_pin.sym} 180 800 0 0 {name=l106 lab=IREF}
-C {lab_pin.sym} 220 830 0 1 {name=l107 lab=IBC}
-C {lab_pin.sym} 220 800 0 1 {name=l108 lab=VDDO}
 T {start-up ramp of the pseudo-resistor, a twenty-fourth of a unit: 50 pA} 380 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
