@@ -229,7 +229,7 @@ proc pin {name net row} {
 # lanes, left to right, in the spine between the amplifier and the logic-rail blocks
 set spine 74.2
 # CMP's lane last, beside the rows, so its tracks stay short
-set lanes {VSS VS IREF XIN XOUT IPR IBC VDDL CLK s1 s2 s3 s4 s5 s6 s7 s8 CMP}
+set lanes {VSS VS IREF XIN XOUT IPR IBC VDDL CLK s1 s2 s3 s4 s5 s6 s7 s8 s9 CMP}
 foreach n $lanes { set lx($n) [expr {$spine + 0.8 * [lsearch $lanes $n]}] }
 set right [expr {$lx(CMP) + 1.2}]
 
@@ -311,32 +311,33 @@ proc group {flav w l a b g nf} {
     }
 }
 set bx [expr {$right + 1.0}]
-newrow BN n $bx 2.0 2 {VSS IBC bpb bnb st1 ft1 st2 st3 ft3 CLK}
+# the switching devices first, by the spine, so that st1, st2, st3 and CLK carry short tracks
+newrow BN n $bx 2.0 2 {st1 VSS st2 CLK st3 IBC bpb bnb ft1 ft3}
 rowset autotap VSS
 tap VSS
+dev n 0.42 0.15 {VSS st2} {st1}
+dev n 0.42 0.15 {ft3 st3} {st2}
+dev n 0.42 0.15 {VSS CLK} {st3}
+group nlvt 0.42 0.15 VSS ft3 bnb $ml3_nf
 dev nlvt 2 2 {VSS bpb} {IBC}
 dev n 0.42 0.15 {VSS bnb VSS bnb VSS} {bnb bnb bnb bnb}
 group nlvt 0.42 0.15 VSS ft1 bnb $ml1_nf
-dev n 0.42 0.15 {VSS st2} {st1}
-dev n 0.42 0.15 {ft3 st3} {st2}
-group nlvt 0.42 0.15 VSS ft3 bnb $ml3_nf
-dev n 0.42 0.15 {VSS CLK} {st3}
 tap VSS
 
 set bp_y [expr {[rowget top BN] + 3.0}]
-newrow BP p $bx $bp_y 1 {VDDL bpb bnb st1 hd2 st2 st3 hd4 CLK kp}
+newrow BP p $bx $bp_y 1 {st1 VDDL st2 CLK st3 kp hd2 hd4 bpb bnb}
 rowset autotap VDDL
 tap VDDL
-dev p 1 4 {VDDL bpb} {bpb}
-dev p 1 4 {VDDL bnb} {bpb}
-dev p 1 0.35 {VDDL hd2 VDDL} {bpb bpb}
 dev p 0.42 0.35 {hd2 st2} {st1}
+dev p 0.42 0.35 {kp st1} {st2}
 dev p 0.42 0.35 {VDDL st3} {st2}
+dev p 1 0.35 {hd4 CLK} {st3}
+dev p 1 0.35 {VDDL hd2 VDDL} {bpb bpb}
+dev p 1 1 {VDDL kp} {bpb}
 set grp 12
 group p 1 0.35 VDDL hd4 bpb $ml4_nf
-dev p 1 0.35 {hd4 CLK} {st3}
-dev p 1 1 {VDDL kp} {bpb}
-dev p 0.42 0.35 {kp st1} {st2}
+dev p 1 4 {VDDL bpb} {bpb}
+dev p 1 4 {VDDL bnb} {bpb}
 tap VDDL
 set bp_x1 [cursor]
 r nwell [expr {$bx - 0.5}] [expr {$bp_y - 0.8}] [expr {$bp_x1 + 0.2}] [expr {$bp_y + 1.8}]
@@ -349,7 +350,7 @@ set cq_nf 8  ;# leak sense, 2/2 fingers
 set cn_y [expr {[rowget top BP] + 3.0}]
 # CMP: the comparator's output pair and buffer stage 1 side by side at the spine end of the
 # comparator rows, its track lowest beside a supply track
-newrow CN n $bx $cn_y 4 {CMP VSS IBC cpb left right upper leak idle hn ft1 st1}
+newrow CN n $bx $cn_y 4 {CMP VSS left IBC right cpb upper leak idle hn ft1 st1}
 rowset autotap VSS
 tap VSS
 dev n 0.42 0.5 {VSS CMP} {idle}
@@ -358,10 +359,10 @@ dev nlvt 0.42 1 {hn upper} {CMP}
 # buffer stage 1, pull-down
 dev n 0.42 0.15 {ft1 st1} {CMP}
 dev n 4 4 {VSS CMP VSS} {left left}
-dev nlvt 2 2 {VSS hn VSS} {IBC IBC}
 dev n 4 4 {VSS left} {left}
-dev n 2.5 2.5 {VSS upper VSS} {right right}
+dev n 2.5 2.5 {VSS upper} {right}
 dev n 2.5 2.5 {VSS right} {right}
+dev nlvt 2 2 {VSS hn} {IBC}
 dev nlvt 2 2 {VSS cpb} {IBC}
 dev nlvt 2 2 {VSS IBC VSS IBC VSS IBC} {IBC IBC IBC IBC IBC}
 set grp 4
@@ -370,20 +371,22 @@ dev nlvt 2 2 {VSS idle} {IBC}
 tap VSS
 
 set cp_y [expr {[rowget top CN] + 3.0}]
-newrow CP p $bx $cp_y $cin_w {CMP VDDL cpb tail left right XIN XOUT upper leak idle hp st1}
+# left and right apart, each beside a quiet track; the input pair next to the output devices
+newrow CP p $bx $cp_y $cin_w {CMP VDDL left tail right cpb XIN XOUT upper leak idle hp st1 hd1 bpb}
 rowset autotap VDDL
 tap VDDL
 # output feedback to left
 dev p 0.42 1 {hp left} {CMP}
-# buffer stage 1, pull-up
-dev p 0.42 1.7 {VDDL st1} {CMP}
-dev p 2 4 {CMP VDDL} {upper}
-dev p 1 4 {VDDL hp} {cpb}
+# buffer stage 1, pull-up and its head
+dev p 0.42 0.5 {hd1 st1} {CMP}
+dev p 1 0.4 {VDDL hd1} {bpb}
+dev p 2 4 {VDDL CMP VDDL} {upper upper}
+dev p $cin_w $cin_l {left tail right tail left} {XIN XOUT XOUT XIN}
 dev p 2 4 {VDDL upper} {upper}
+dev p 1 4 {VDDL hp} {cpb}
 dev p 1 4 {VDDL cpb} {cpb}
 set grp 3
 group p 1 4 VDDL tail cpb $ct_nf
-dev p $cin_w $cin_l {left tail right tail left} {XIN XOUT XOUT XIN}
 dev p 1 4 {VDDL leak} {leak}
 dev p 1 4 {VDDL idle} {leak}
 tap VDDL
@@ -458,6 +461,7 @@ lane VDDL $lx(VDDL) {BP CP}
 lane CMP $lx(CMP) {CN CP}
 lane st1 $lx(s7) {BN BP CN CP}
 lane ft1 $lx(s8) {BN CN}
+lane bpb $lx(s9) {BP CP}
 lane CLK $lx(CLK) {BN BP}
 foreach {n a b} {bpb s1 BN bnb s2 BN st2 s4 BN st3 s5 BN} {
     lane $n $lx($a) {BN BP}

@@ -74,9 +74,9 @@ C {lab_pin.sym} 1220 170 0 1 {name=l33 lab=right}
 C {lab_pin.sym} 1180 200 0 0 {name=l34 lab=right}
 C {lab_pin.sym} 1220 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN4 W=5 L=2.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {two fingers of mn2: gain 2} 1440 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN4 W=2.5 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {matched to mn2: the upper branch carries the right current once} 1440 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 170 0 1 {name=l37 lab=upper}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=right}
 C {lab_pin.sym} 1520 230 0 1 {name=l39 lab=VSS}
@@ -88,9 +88,9 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l41 lab=VDDL}
 C {lab_pin.sym} 1480 -200 0 0 {name=l42 lab=upper}
 C {lab_pin.sym} 1520 -170 0 1 {name=l43 lab=upper}
 C {lab_pin.sym} 1520 -200 0 1 {name=l44 lab=VDDL}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MP5 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {pull-up, matched to mp4} 1740 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MP5 W=4 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {pull-up, two fingers of mp4: gain 2} 1740 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -230 0 1 {name=l45 lab=VDDL}
 C {lab_pin.sym} 1780 -200 0 0 {name=l46 lab=upper}
 C {lab_pin.sym} 1820 -170 0 1 {name=l47 lab=OUT}
@@ -117,9 +117,9 @@ C {lab_pin.sym} 2420 170 0 1 {name=l77 lab=upper}
 C {lab_pin.sym} 2380 200 0 0 {name=l78 lab=OUT}
 C {lab_pin.sym} 2420 230 0 1 {name=l79 lab=hn}
 C {lab_pin.sym} 2420 200 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 500 0 0 {name=MNU W=4 L=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {two fingers of the ibc diode, drawn from upper while out is high} 2340 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 500 0 0 {name=MNU W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {one finger of the ibc diode, drawn from upper while out is high: mp5 doubles it} 2340 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 470 0 1 {name=l81 lab=hn}
 C {lab_pin.sym} 2380 500 0 0 {name=l82 lab=IBC}
 C {lab_pin.sym} 2420 530 0 1 {name=l83 lab=VSS}
