@@ -379,11 +379,11 @@ tap VDDL
 dev p 0.42 1 {hp left} {CMP}
 # buffer stage 1, pull-up and its head
 dev p 0.42 0.5 {hd1 st1} {CMP}
-dev p 1 0.4 {VDDL hd1} {bpb}
+dev p 1 0.45 {VDDL hd1} {bpb}
 dev p 2 4 {VDDL CMP VDDL} {upper upper}
 dev p $cin_w $cin_l {left tail right tail left} {XIN XOUT XOUT XIN}
 dev p 2 4 {VDDL upper} {upper}
-dev p 1 4 {VDDL hp} {cpb}
+dev p 1 3 {VDDL hp} {cpb}
 dev p 1 4 {VDDL cpb} {cpb}
 set grp 3
 group p 1 4 VDDL tail cpb $ct_nf
