@@ -65,17 +65,23 @@ Blocks
        devices, pMOS wells on IREF, CVS of four 35 x 35 um MIM units
    * - frisk_mirror
      - lvt pMOS units of 10/8 um, 1.25 nA each: diode 4, VS 5 (6.25 nA),
-       IBC 4 (5 nA), and a 0.42/8 um device for the 50 pA start-up ramp
+       IBC 2 (2.5 nA), and a 0.42/8 um device for the 50 pA start-up ramp
    * - frisk_pseudores
      - two back-to-back lvt pairs of 0.42/4 um, wells on chain nodes; a
        1/0.5 um start-up pair across the chain, gated by a node that the 50 pA
        feed ramps to VDDO over a 4 pF MIM
    * - frisk_comp
-     - pMOS-input symmetric OTA with about +/-10 mV of hysteresis from two
-       bias currents switched by its output, and an idle detector that holds
-       the output low when IBC carries no current
+     - pMOS-input symmetric OTA, 3 nA tail at IBC 2.5 nA, its upper branch
+       at gain 1 and both output mirrors at gain 2, with about +/-10 mV of
+       hysteresis from two bias currents switched by its output (+10.5/-10.9
+       mV at tt, schematic), and an idle detector that holds the output low
+       when IBC carries no current
    * - frisk_buf
-     - four current-limited inverters, starved on alternate sides
+     - four current-limited inverters, starved on alternate sides; stage 1
+       starved on both sides (0.42/0.15 um pull-down over a 40 nA limit,
+       0.42/0.5 um pull-up under a 1/0.45 um head of about 24 nA), then
+       limits of about 64, 110 and 400 nA; drawn beside the comparator's
+       output pair, so the comparator output CMP carries 19 fF of wiring
    * - frisk_capbank
      - 63 units of 3.95 x 3.95 um MIM, each with its own 0.42/0.15 um switch,
        one multiplied instance per bit; 33.2 fF a step at tt (``make blocks``,
@@ -87,14 +93,18 @@ The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
 Layout
 ------
 
-``frisk_core`` (all of the above but the banks) is 170.8 x 84.9 um, 14,433
-um2. DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
+``frisk_core`` (all of the above but the banks) is 178.1 x 86.1 um, 15,358
+um2 (``signoff run signoff/frisk_core.toml``). DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
 signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
 with dummies apart at both ends, the mirror's 13 units run common-centroid
 with two dummies at each end, the comparator's input pair is ABBA, and the
 amplifier and the mirror each sit in an n ring on their well net inside a p
 ring on VSS. CVS lies over the amplifier, and the pseudo-resistor's hold
-capacitor over the comparator.
+capacitor over the comparator. The comparator's output pair and the buffer's
+stage 1 sit side by side at the spine end of the comparator rows, and the
+buffer's switching devices at the spine end of its rows, so that CMP, st1,
+st2, st3 and CLK carry 19, 22, 12, 12 and 11 fF of wiring (36, 23, 24, 32
+and 23 fF as first drawn).
 
 .. image:: frisk_core.png
 

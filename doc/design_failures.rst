@@ -311,6 +311,92 @@ duty is 51.6 % in a scratch run of the same deck with two more IBC units.
 Shorter output wiring, with the output's devices at the spine end of each
 row, would lower the current needed; it is not drawn yet.
 
+Comparator output and buffer redrawn for power and duty
+-------------------------------------------------------
+With IBC at 5 nA the macro drew 89.5 nW at tt/25 C (79.7 nW from VDDL) and
+144.4 nW at ff/70 C, and the duty at ss/0 C reached 58.1 % (design review,
+findings 27 and 28). The comparator's output pair and buffer stage 1 now sit
+side by side at the spine end of the comparator rows, with CMP's lane beside
+the rows and its track lowest beside a supply track; stage 1's output st1
+takes the lane down to the buffer rows. IBC is back to two mirror units,
+2.5 nA, and the buffer's bias finger back to L = 2 um, a tenth of IBC.
+
+Every figure below is the new ``duty`` bench (the drawn core at code 32, the
+pins forced through 100 kohm by antiphase sines, XOUT's 1.3 times XIN's, at
+87 and 192 mV) unless another run is named; the power is that bench's VDDL
+alone, at 87 mV. Attempts marked scratch are the same deck with the
+extracted netlist edited (a device's multiplier, or a 0 V meter on each VDDL
+device). On the core as it was, the bench gives 55.9 and 58.4 % at ss/0 C
+(``oscillate``: 58.1 % at 192 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Duty, 87 / 192 mV, over the six points
+     - VDDL power (tt 0 C, ss 0 C, ff 70 C)
+   * - IBC 2.5 nA, output pair and stage 1 side by side (CMP wiring 36 to
+       16.5 fF), buffer unchanged
+     - 48.3 to 59.2 %; ss 0 C 55.6 / 59.2 %
+     - 57.7, 39.4, 108.5 nW
+   * - buffer limits tapered from 80, 160, 330 and 800 nA to about 40, 64,
+       110 and 400 nA, stage-1 pull-up 0.42/1.7 um
+     - 44.1 to 55.0 %
+     - 51.6, 37.3, 92.5 nW (``oscillate``: 63.2 nW at tt 25 C, 101.4 nW
+       at ff 70 C)
+   * - comparator's output mirrors at gain 1 (scratch)
+     - 78.7 to 83.5 % at tt: the hysteresis currents no longer balance
+     - higher, 69 nW at tt 25 C
+   * - keeper 3 times, stage-4 or stage-3 limit lower, stage-1 pull-up or
+       limit doubled (scratch, tt 25 C)
+     - within 2 % of the row above
+     - 61 to 67 nW at tt 25 C, none lower
+   * - upper branch at gain 1 and the pull-up at gain 2 (MN4 one finger,
+       MP5 two, MNU one)
+     - within 1.4 % of the row above
+     - 1.8 nA less at tt 25 C (scratch), the upper diode's share halved
+   * - the buffer's switching devices by the spine, the comparator's input
+       pair beside its output devices, left and right tracks apart (wiring
+       of st1, st2, st3 and CLK 31, 20, 22, 17 to 21, 12, 12, 11 fF; left
+       and right 42 and 39 to 32 and 26 fF)
+     - 41.2 to 50.5 %, low at 70 C
+     - 40.6, 30.0, 70.6 nW
+   * - stage-1 pull-up 0.42/0.5 um under a 1/0.35 um head from the buffer's
+       pMOS bias, so both sides are starved
+     - 43.2 to 52.8 %
+     - 41.8, 30.7, 74.6 nW
+   * - with the buffer's bias halved (scratch)
+     - 41.0 to 51.6 %
+     - 1.2 nA less at tt 25 C
+   * - the head at 0.5, 0.4 um
+     - 49.3 to 57.7 %, 45.7 to 55.2 %
+     - unchanged
+   * - the head at 0.45 um and the hysteresis feed MPU at 3 um (committed)
+     - 45.7 to 55.3 %: 52.5 to 55.3 % at 0 C, 45.7 to 50.9 % at 70 C
+     - 41.8, 30.8, 71.8 nW
+
+The meters showed where the power went (tt/25 C, before the upper branch
+changed): the comparator 14.9 nA (upper diode 5.3, pull-up 4.5, tail 3.9),
+the buffer 15.6 nA (stage-1 pull-up 4.5, stage-4 head 3.5, stage-2 head 3.4,
+stage-3 pull-up 2.5, biases 1.3). The pull-up's share is the output pair
+conducting together while the sine's difference sits inside about +/-70 mV,
+and the heads' share is mostly the charge of st2, st3 and CLK, which is why
+shorter tracks and not smaller limits lowered it. The comparator's edges
+stay slow: CMP takes about 5 us between 20 and 80 % of the rail, so its duty
+at a fixed threshold moves about 10 % per 0.15 of the rail, and the
+remaining spread is the stage-1 trip's temperature drift (the nMOS carrying
+the head's current) plus an amplitude term at 70 C, where the 192 mV drive
+takes both pins below ground. Faster edges need more output current than
+2.5 nA gives, or a smaller load than the output pair's and stage 1's gates.
+
+The hysteresis changed with the upper branch: the schematic comparator and
+buffer with a slow differential ramp about 0.2 V (scratch deck) gave
++6.4/-10.9 mV at tt 25 C and +3.5/-11.8 mV at ff 70 C, against
++8.2/-11.2 and +6.1/-11.5 mV at 5 nA before. MPU at 3 um gives
++10.5/-10.9 mV at tt, +12.6/-10.1 mV at ss 0 C and +7.9/-11.8 mV at ff
+70 C. A wider MPU lowered the rising trip instead (a narrow-width bin), and a
+wider MNU moves only the falling trip.
+
 Oscillate window drifting after the comparator's bias doubled
 -------------------------------------------------------------
 With the comparator and buffer at 5 nA, mean(XIN - XOUT) drifted 0.93 mV over

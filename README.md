@@ -16,7 +16,7 @@ load capacitance.
  VDDO 0.55-0.65 V                                    VDDL 1.62-1.98 V
    |                                                    |
  IREF -> frisk_mirror --VS (CVS)--> frisk_amp           |
-          |  IBC 5 nA, IPR 50 pA        |     |         |
+          |  IBC 2.5 nA, IPR 50 pA      |     |         |
           |                     XIN ----+-----+---- XOUT
           |                      |  frisk_pseudores  |
           |                      +--- frisk_comp ----+--> frisk_buf --> CLK
