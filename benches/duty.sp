@@ -43,7 +43,7 @@ foreach k 1 2
     set tag = high
   end
   alter vswing dc = $&target
-  * five settling cycles, four measured
+  * four settling cycles, then the first five rises
   tran 30.5176n 289.92u 0 30.5176n
   let period = 1/32768
   foreach name rise1 rise2 rise3 rise4 rise5 fall1 fall2 fall3 fall4 xin_max xin_min xout_max xout_min
@@ -53,11 +53,11 @@ foreach k 1 2
     let $name = 1
   end
   let half = @vddl[dc]/2
-  meas tran rise1 when v(clk)=half rise=1 td=152.6u
-  meas tran rise2 when v(clk)=half rise=2 td=152.6u
-  meas tran rise3 when v(clk)=half rise=3 td=152.6u
-  meas tran rise4 when v(clk)=half rise=4 td=152.6u
-  meas tran rise5 when v(clk)=half rise=5 td=152.6u
+  meas tran rise1 when v(clk)=half rise=1 td=128.2u
+  meas tran rise2 when v(clk)=half rise=2 td=128.2u
+  meas tran rise3 when v(clk)=half rise=3 td=128.2u
+  meas tran rise4 when v(clk)=half rise=4 td=128.2u
+  meas tran rise5 when v(clk)=half rise=5 td=128.2u
   meas tran fall1 when v(clk)=half fall=1 td=rise1
   meas tran fall2 when v(clk)=half fall=1 td=rise2
   meas tran fall3 when v(clk)=half fall=1 td=rise3

@@ -293,7 +293,7 @@ r li [expr {$ring0 + 0.04}] [expr {$tb + 0.04}] [expr {$amp_x1 - 0.04}] [expr {$
 ringtie AN VSS $ring0
 
 # buffer: current-starved chain, nmos then pmos; long devices in groups with taps between
-set ml1_nf 12 ;# 0.42/0.15 fingers, stage 1 foot
+set ml1_nf 24 ;# 0.42/0.15 fingers, stage 1 foot
 set ml3_nf 32 ;# stage 3 foot
 set ml4_nf 12 ;# 1/0.35 fingers, stage 3 head
 set grp 24    ;# fingers a group
@@ -357,7 +357,7 @@ dev n 0.42 0.5 {VSS CMP} {idle}
 # output feedback to upper
 dev nlvt 0.42 1 {hn upper} {CMP}
 # buffer stage 1, pull-down
-dev n 0.42 0.15 {ft1 st1} {CMP}
+dev n 0.42 1 {ft1 st1} {CMP}
 dev n 4 4 {VSS CMP VSS} {left left}
 dev n 4 4 {VSS left} {left}
 dev n 2.5 2.5 {VSS upper} {right}
@@ -379,7 +379,7 @@ tap VDDL
 dev p 0.42 1 {hp left} {CMP}
 # buffer stage 1, pull-up and its head
 dev p 0.42 0.5 {hd1 st1} {CMP}
-dev p 1 0.45 {VDDL hd1} {bpb}
+dev p 1 0.35 {VDDL hd1} {bpb}
 dev p 2 4 {VDDL CMP VDDL} {upper upper}
 dev p $cin_w $cin_l {left tail right tail left} {XIN XOUT XOUT XIN}
 dev p 2 4 {VDDL upper} {upper}

@@ -46,16 +46,16 @@ C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=head1}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 620 30 0 1 {name=l19 lab=stage1}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {minimum: small load on the comparator} 540 250 0 0 0.2 0.2 {}
+T {1 um: it carries the head's current at the trip, so its threshold sets the trip; 0.15 um spread the trip by 0.47 to 0.68 V over mismatch, 1 um by 0.51 to 0.54 V} 540 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 170 0 1 {name=l21 lab=stage1}
 C {lab_pin.sym} 580 200 0 0 {name=l22 lab=IN}
 C {lab_pin.sym} 620 230 0 1 {name=l23 lab=foot1}
 C {lab_pin.sym} 620 200 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=ML1 W=5.04 L=0.15 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=0.7308 as=0.8526 pd=8.52 ps=9.94 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {12 fingers: about 40 nA, above the head's 24 nA, so the trip sits where mn1 carries the head's current, near mid-rail at ss and 1.62 V} 540 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=ML1 W=10.08 L=0.15 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=1.4616 as=1.5834 pd=17.04 ps=18.46 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {24 fingers: about 80 nA, three times the head, so that no mismatch sample lets the limit set the trip} 540 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l25 lab=foot1}
 C {lab_pin.sym} 580 400 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=VSS}
@@ -150,9 +150,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CP model=cap_mim_m3_1 W=10 L
 T {about 200 fF} 330 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 1 {name=l75 lab=pbias}
 C {lab_pin.sym} 300 630 0 1 {name=l76 lab=VDDL}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MLH W=1 L=0.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MLH W=1 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {stage 1 head: a limit finger at 0.45 um, about 24 nA} 540 -330 0 0 0.2 0.2 {}
+T {stage 1 head: one limit finger, about 32 nA} 540 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -280 0 1 {name=l201 lab=VDDL}
 C {lab_pin.sym} 580 -250 0 0 {name=l202 lab=pbias}
 C {lab_pin.sym} 620 -220 0 1 {name=l203 lab=head1}
