@@ -78,8 +78,8 @@ Blocks
        when IBC carries no current
    * - frisk_buf
      - four current-limited inverters, starved on alternate sides; stage 1
-       starved on both sides (0.42/0.15 um pull-down over a 40 nA limit,
-       0.42/0.5 um pull-up under a 1/0.45 um head of about 24 nA), then
+       starved on both sides (0.42/1 um pull-down over an 80 nA limit,
+       0.42/0.5 um pull-up under a 1/0.35 um head of about 32 nA), then
        limits of about 64, 110 and 400 nA; drawn beside the comparator's
        output pair, so the comparator output CMP carries 19 fF of wiring
    * - frisk_capbank
@@ -93,7 +93,7 @@ The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
 Layout
 ------
 
-``frisk_core`` (all of the above but the banks) is 178.1 x 86.1 um, 15,358
+``frisk_core`` (all of the above but the banks) is 178.0 x 86.1 um, 15,349
 um2 (``signoff run signoff/frisk_core.toml``). DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
 signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
 with dummies apart at both ends, the mirror's 13 units run common-centroid

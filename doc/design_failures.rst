@@ -371,9 +371,32 @@ device). On the core as it was, the bench gives 55.9 and 58.4 % at ss/0 C
    * - the head at 0.5, 0.4 um
      - 49.3 to 57.7 %, 45.7 to 55.2 %
      - unchanged
-   * - the head at 0.45 um and the hysteresis feed MPU at 3 um (committed)
+   * - the head at 0.45 um and the hysteresis feed MPU at 3 um
      - 45.7 to 55.3 %: 52.5 to 55.3 % at 0 C, 45.7 to 50.9 % at 70 C
      - 41.8, 30.8, 71.8 nW
+   * - the same, 16 fixed-seed mismatch samples at every point (``signoff
+       sim ... duty --samples 16``)
+     - 27.1 to 68.7 %, 20 of 192 outside 40-60 %; one sample lay at 27 to
+       37 % everywhere: its 40 nA limit fell below the head, which handed
+       the trip to the pull-up and raised it to about 1.35 V
+     - (stage 1's DC trip over 12 seeds, schematic, tt: 0.47 to 1.06 V)
+   * - limit back to 24 fingers (80 nA, three times the head), pull-down
+       0.42/1 um, head 1/0.35 um (committed)
+     - 48.3 to 57.3 %; over the samples 33.9 to 75.0 %, 25 of 192 outside
+     - 44.0, 32.1, 76.1 nW (stage 1's DC trip over 12 seeds: 0.51 to
+       0.54 V)
+   * - head two fingers and limit 32 (scratch)
+     - 45.9 to 55.5 %; the two worst samples at ss 0 C 41.3 and 72.9 %
+       (41.8 and 75.0 % committed)
+     - 46.7, 33.2, 86.5 nW
+
+Under mismatch the comparator's own delays now set the spread: the worst
+sample at ss/0 C rises in 9.1 us and falls in 14.3 us after the inputs
+cross, so CMP is high 67 % of the time at half rail, and the best-centred
+stage 1 cannot undo that. At 2.5 nA the comparator's mirror nodes and its
+output slew take about 10 us of the 30.5 us period, and a mirror or
+hysteresis current off by tens of percent moves an edge by microseconds.
+The duty row under mismatch (``duty_mismatch``) stays pending.
 
 The meters showed where the power went (tt/25 C, before the upper branch
 changed): the comparator 14.9 nA (upper diode 5.3, pull-up 4.5, tail 3.9),

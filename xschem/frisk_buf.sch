@@ -9,7 +9,7 @@ C {iopin.sym} -200 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=IBC}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=IN}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=OUT}
-T {limits about 40, 64, 110 and 400 nA at tt with the drain at mid-rail, tapered from the comparator's few nanoamperes so that no stage crowbars long on a slow input. The starved side alternates, so every node is held with ibc at zero} -200 -190 0 0 0.2 0.2 {}
+T {limits about 80 (under a 32 nA head), 64, 110 and 400 nA at tt with the drain at mid-rail, tapered from the comparator's few nanoamperes so that no stage crowbars long on a slow input. The starved side alternates, so every node is held with ibc at zero} -200 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MNBP W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {one finger of the ibc diode: a tenth of ibc} -60 250 0 0 0.2 0.2 {}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1220 400 0 1 {name=l52 lab=VSS}
 T {stage 4, pull-up starved} 1500 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=ML4 W=12 L=0.35 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {about 0.8 uA: the 20 fF load rises to mid-rail in about 25 ns} 1440 -150 0 0 0.2 0.2 {}
+T {twelve fingers, about 0.4 uA: the 20 fF load rises to mid-rail in about 50 ns} 1440 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 -230 0 1 {name=l53 lab=VDDL}
 C {lab_pin.sym} 1480 -200 0 0 {name=l54 lab=pbias}
 C {lab_pin.sym} 1520 -170 0 1 {name=l55 lab=head4}
