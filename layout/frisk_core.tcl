@@ -383,7 +383,7 @@ dev p 1 0.35 {VDDL hd1} {bpb}
 dev p 2 4 {VDDL CMP VDDL} {upper upper}
 dev p $cin_w $cin_l {left tail right tail left} {XIN XOUT XOUT XIN}
 dev p 2 4 {VDDL upper} {upper}
-dev p 1 3 {VDDL hp} {cpb}
+dev p 1 3.5 {VDDL hp} {cpb}
 dev p 1 4 {VDDL cpb} {cpb}
 set grp 3
 group p 1 4 VDDL tail cpb $ct_nf

@@ -96,9 +96,9 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l46 lab=upper}
 C {lab_pin.sym} 1820 -170 0 1 {name=l47 lab=OUT}
 C {lab_pin.sym} 1820 -200 0 1 {name=l48 lab=VDDL}
 T {hysteresis: out switches a unit into left when low and one out of upper when high, each doubled by its output mirror, so each edge needs about a unit of tail imbalance (+/-10 mV) and out rests at a rail when the crystal is still; each edge path carries its own extra current, so both edges slow alike} 2000 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPU W=1 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MPU W=1 L=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {a unit finger at 3 um into left while out is low: mn5 doubles it; 3 um puts the rising trip as far out as the falling one, +10.5 and -10.9 mV at tt} 2040 -150 0 0 0.2 0.2 {}
+T {a unit finger at 3.5 um into left while out is low: mn5 doubles it; +8.2 and -10.9 mV at tt, as at 5 nA with the gains swapped (at 3 um the window release at tt 0 C found no operating point)} 2040 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -230 0 1 {name=l69 lab=VDDL}
 C {lab_pin.sym} 2080 -200 0 0 {name=l70 lab=pbias}
 C {lab_pin.sym} 2120 -170 0 1 {name=l71 lab=hp}
