@@ -73,7 +73,7 @@ Blocks
    * - frisk_comp
      - pMOS-input symmetric OTA, 3 nA tail at IBC 2.5 nA, its upper branch
        at gain 1 and both output mirrors at gain 2, with about +/-10 mV of
-       hysteresis from two bias currents switched by its output (+10.5/-10.9
+       hysteresis from two bias currents switched by its output (+8.2/-10.9
        mV at tt, schematic), and an idle detector that holds the output low
        when IBC carries no current
    * - frisk_buf
@@ -93,7 +93,7 @@ The fixed load is a MIM of 20.5 um square on XIN and 23 um square on XOUT, in
 Layout
 ------
 
-``frisk_core`` (all of the above but the banks) is 178.0 x 86.1 um, 15,349
+``frisk_core`` (all of the above but the banks) is 178.5 x 86.1 um, 15,392
 um2 (``signoff run signoff/frisk_core.toml``). DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
 signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
 with dummies apart at both ends, the mirror's 13 units run common-centroid
@@ -142,22 +142,29 @@ extracted core and the schematic banks at each row's corner.
      - at most 0.033 mV (ss 0 C)
      - ``negres`` (CI)
    * - frequency offset at code 32
-     - -33.27 ppm at tt 25 C; -32.49 and -34.47 ppm at tt 0 and 70 C,
-       -67.63 and -68.53 ppm at ss, -0.26 and +4.67 ppm at ff
-     - ``oscillate`` (CI)
+     - -31.87 ppm at tt 25 C; -31.29 and -33.10 ppm at tt 0 and 70 C,
+       -67.11 and -67.39 ppm at ss, +1.13 and +6.25 ppm at ff (-33.27 ppm
+       at tt 25 C in the CI run before the comparator rows were redrawn,
+       which took about 5 fF of wiring off each pin)
+     - ``oscillate`` (``signoff sim``)
    * - the window against the steady state
      - the steady clock lies about 2.2 ppm below the window at tt 25 C;
        bound 4.4 ppm
      - ``make window-later``
    * - duty cycle
-     - 54.31 % at tt 25 C; 49.91 to 58.13 % over the corners (ss 0 C)
-     - ``oscillate`` (CI)
+     - 54.37 % at tt 25 C; 52.88 to 56.88 % over the corners (ff 0 C);
+       49.4 to 57.6 % with the pins forced at 87 and 192 mV, 40.8 to 62.1 %
+       over 16 mismatch samples a corner (the ``duty_mismatch`` row, pending)
+     - ``oscillate`` and ``duty`` (``signoff sim``, after the comparator
+       and buffer were redrawn)
    * - power of the whole macro
-     - 89.5 nW at tt 25 C; 144 nW at ff 70 C (133 nW from VDDL)
-     - ``oscillate`` (CI)
+     - 55.1 nW at tt 25 C (46.8 nW from VDDL); 87.3 nW at ff 70 C (77.8 nW
+       from VDDL)
+     - ``oscillate`` (``signoff sim``, after the comparator and buffer were
+       redrawn)
    * - power of the core alone
-     - 78.7 nW at the worst corner
-     - ``core_power`` (CI, frisk_core)
+     - 40.5 nW at the worst corner
+     - ``core_power`` (``signoff run signoff/frisk_core.toml``)
    * - trim range about code 32
      - +62.8 to +113.1 ppm up, -71.8 to -98.3 ppm down over the corners
        (least at ff 0 C); the rows ask for 100 ppm

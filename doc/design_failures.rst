@@ -381,22 +381,38 @@ device). On the core as it was, the bench gives 55.9 and 58.4 % at ss/0 C
        the trip to the pull-up and raised it to about 1.35 V
      - (stage 1's DC trip over 12 seeds, schematic, tt: 0.47 to 1.06 V)
    * - limit back to 24 fingers (80 nA, three times the head), pull-down
-       0.42/1 um, head 1/0.35 um (committed)
+       0.42/1 um, head 1/0.35 um
      - 48.3 to 57.3 %; over the samples 33.9 to 75.0 %, 25 of 192 outside
      - 44.0, 32.1, 76.1 nW (stage 1's DC trip over 12 seeds: 0.51 to
        0.54 V)
+   * - the same with MPU at 3.5 um (committed, see below)
+     - 49.4 to 57.6 %; over the samples 40.8 to 62.1 %, 5 of 192 outside,
+       all of them one sample at 0 C (60.4 to 62.1 %)
+     - 43.6, 32.0, 76.3 nW
    * - head two fingers and limit 32 (scratch)
      - 45.9 to 55.5 %; the two worst samples at ss 0 C 41.3 and 72.9 %
        (41.8 and 75.0 % committed)
      - 46.7, 33.2, 86.5 nW
 
-Under mismatch the comparator's own delays now set the spread: the worst
-sample at ss/0 C rises in 9.1 us and falls in 14.3 us after the inputs
-cross, so CMP is high 67 % of the time at half rail, and the best-centred
-stage 1 cannot undo that. At 2.5 nA the comparator's mirror nodes and its
+Under mismatch the comparator's own delays set the spread once the trip was
+tight: with MPU at 3 um the worst sample at ss/0 C rose in 9.1 us and fell
+in 14.3 us after the inputs crossed, so CMP was high 67 % of the time at
+half rail, which no stage-1 trip can undo. MPU at 3.5 um narrowed the
+spread to 40.8 to 62.1 %. A head half as strong again (scratch) moves the
+nominal duty 2 % down but the high sample only 0.8 %, and the lowest
+samples (40.8 %) would fall below 40 %. At 2.5 nA the comparator's mirror nodes and its
 output slew take about 10 us of the 30.5 us period, and a mirror or
 hysteresis current off by tens of percent moves an edge by microseconds.
 The duty row under mismatch (``duty_mismatch``) stays pending.
+
+The final ``oscillate`` run (extracted core, every point) gives 55.1 nW at
+tt/25 C (8.3 nW from VDDO, 46.8 nW from VDDL), 39.3 to 87.3 nW over the
+corners (87.3 nW at ff/70 C), and duty 52.9 to 56.9 %, against 89.5 nW,
+144.4 nW and 49.9 to 58.1 % before; the steady amplitudes stay 87.2 to
+192.2 mV, the amplitudes of the ``duty`` bench. The aims of 45 nW at tt/25 C,
+75 nW at every corner and 50 +/- 3 % are missed: the comparator's tail,
+upper branch and output pair draw about 12 nA at tt/25 C whatever the wiring,
+and the buffer's heads about 10 nA, mostly the charge of its nodes.
 
 The meters showed where the power went (tt/25 C, before the upper branch
 changed): the comparator 14.9 nA (upper diode 5.3, pull-up 4.5, tail 3.9),
@@ -417,7 +433,12 @@ buffer with a slow differential ramp about 0.2 V (scratch deck) gave
 +6.4/-10.9 mV at tt 25 C and +3.5/-11.8 mV at ff 70 C, against
 +8.2/-11.2 and +6.1/-11.5 mV at 5 nA before. MPU at 3 um gives
 +10.5/-10.9 mV at tt, +12.6/-10.1 mV at ss 0 C and +7.9/-11.8 mV at ff
-70 C. A wider MPU lowered the rising trip instead (a narrow-width bin), and a
+70 C, but with it the ``oscillate`` window's release at tt/0 C found no
+operating point (Newton, gmin and source stepping all failed, even at
+``itl1`` 100000, and the bench refuses the transient fallback); from the
+same state 2.5, 3.5 and 4 um converge. MPU is 3.5 um: +8.2/-10.9 mV at tt,
++10.5/-10.2 mV at ss 0 C and +5.4/-11.9 mV at ff 70 C, as at 5 nA before.
+A wider MPU lowered the rising trip instead (a narrow-width bin), and a
 wider MNU moves only the falling trip.
 
 Oscillate window drifting after the comparator's bias doubled

@@ -289,23 +289,31 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        49.0 to 61.2 % at 80 mV over fixed-seed mismatch samples (scratch
        runs of the review, extracted).
      - high
-     - Comes with the next design work: buffer stage 1's trip centred at the
-       lowest logic rail, the comparator's edges kept fast (finding 28), and
-       a project row of duty under mismatch on a short forced-sine bench at
-       every corner. Today the duty is 49.9 to 58.1 % over the corners
-       (``signoff sim ... oscillate``, extracted).
-     - ``duty`` (``oscillate``); the forced-sine bench with samples, not
-       built yet (``signoff/pending``, duty_mismatch).
+     - Buffer stage 1 is starved on both sides: its trip is where a
+       0.42/1 um pull-down carries a 32 nA head, 0.51 to 0.54 V over 12
+       mismatch seeds (schematic, tt), under an 80 nA limit three times the
+       head. The ``duty`` bench forces the drawn core's pins through
+       100 kohm at 87 and 192 mV and gives 49.4 to 57.6 % over the corners
+       at 0 and 70 C; ``oscillate`` gives 52.9 to 56.9 %. The project row
+       ``duty_mismatch`` runs it on 16 samples at every corner: 40.8 to
+       62.1 %, one sample above 60 % at 0 C, so it stands pending. The
+       comparator's edges stay slow at 2.5 nA (design failures, comparator
+       output and buffer redrawn).
+     - ``duty`` (``oscillate``); ``duty_mismatch`` (``duty``, 16 samples,
+       pending).
    * - 28
      - The comparator output's wiring doubled the macro's power. CMP runs
        through all four comparator and buffer rows and carries 36 fF (review,
        extracted), so IBC rose to 5 nA to slew it.
      - high
-     - Comes with the next design work: the comparator's output pair and
-       buffer stage 1 side by side at one row's end, and IBC back to 2.5 nA.
-       Today the macro draws 89.5 nW at tt/25 C, 79.7 nW of it from VDDL,
-       119.5 nW at ff/0 C and 144.4 nW at ff/70 C (``oscillate``,
-       extracted).
+     - The comparator's output pair and buffer stage 1 sit side by side at
+       the spine end of the comparator rows and CMP carries 19 fF; IBC is
+       2.5 nA again, the comparator's upper branch runs at gain 1 with the
+       pull-up at gain 2, and the buffer's limits are tapered with its
+       switching devices by the spine. The macro draws 55.1 nW at tt/25 C,
+       46.8 nW of it from VDDL, 69.6 nW at ff/0 C and 87.3 nW at ff/70 C
+       (``oscillate``, extracted), against aims of 45 and 75 nW that are
+       not met (design failures, comparator output and buffer redrawn).
      - ``power`` at tt/25 C; power by rail at every corner (``oscillate``).
    * - 29
      - The pushing mechanism on record was wrong. Pushing at ss/0 C and code
