@@ -32,8 +32,8 @@ alter vlevel dc = $&rest
 alter rin 100k
 alter rout 100k
 * the smallest and largest steady XIN amplitudes of the oscillate bench over the corners
-set amp_low = 0.087
-set amp_high = 0.192
+set amp_low = 0.088
+set amp_high = 0.206
 foreach k 1 2
   if $k = 1
     let target = $amp_low

@@ -97,7 +97,7 @@ Layout
 um2 (``signoff run signoff/frisk_core.toml``). DRC (KLayout deck and Magic) and LVS (netgen) pass as ``signoff run
 signoff/frisk_core.toml`` judges them. The amplifier's units are interleaved
 with dummies apart at both ends, the mirror's 11 units run common-centroid
-with two dummies at each end, the comparator's input pair is ABBA, and the
+with three dummies at each end, the comparator's input pair is ABBA, and the
 amplifier and the mirror each sit in an n ring on their well net inside a p
 ring on VSS. CVS lies over the amplifier, and the pseudo-resistor's hold
 capacitor over the comparator. The comparator's output pair and the buffer's

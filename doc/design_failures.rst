@@ -661,6 +661,67 @@ same state 2.5, 3.5 and 4 um converge. MPU is 3.5 um: +8.2/-10.9 mV at tt,
 A wider MPU lowered the rising trip instead (a narrow-width bin), and a
 wider MNU moves only the falling trip.
 
+Duty under mismatch
+-------------------
+With the redrawn comparator and buffer and the amplifier's 10/0.6 um pMOS
+together, the ``duty`` bench (its amplitudes now 88 and 206 mV, the smallest
+and largest steady XIN amplitudes of ``oscillate`` over the seven points)
+gives 46.1 to 56.3 % without mismatch at every corner, 0 and 70 C, and 43.1 to
+80.2 % over 16 fixed-seed samples (``signoff sim ... duty``, extracted). One
+sample at tt/0 C has no clock at either amplitude: CMP falls only from 1.79 to
+0.69 V in the half period and turns back, and buffer stage 1 trips at about
+0.52 V, so CLK stays high (a copy of that sample's deck with the nodes
+written out). At ff/0 C, 48 samples give 41.8 to 80.2 %; a scratch copy with
+the amplifier's 25/1 um pMOS back gives 46.8 to 64.3 % on the same seeds.
+The two extractions order the devices differently, so each sample draws
+other values for the comparator, and whether the amplifier or the draw order
+makes the difference was not separated.
+
+To see which devices set the spread, each comparator, buffer and IBC device
+of the nominal ff/0 C deck was given a gate offset of three sigma of its
+threshold (the kit's mismatch coefficient over the root of its area), one at
+a time and both ways (scratch copies of ``duty``, extracted). The largest
+moves of the duty at 88 mV, from 56.3 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (um)
+     - 3 sigma
+     - Duty
+   * - comparator upper diode MP4
+     - 2/4 pMOS
+     - 6.2 mV
+     - 52.1 and 60.4 %
+   * - comparator bias MNP (IBC to pbias)
+     - 2/2 lvt nMOS
+     - 8.2 mV
+     - 54.5 and 60.3 %
+   * - right mirror MN2 and MN4
+     - 2.5/2.5 nMOS
+     - 4.0 mV
+     - 52.4 to 59.8 %
+   * - left mirror MN1
+     - 4/4 nMOS
+     - 2.5 mV
+     - 53.5 and 59.3 %
+   * - pull-up MP5
+     - 2 x 2/4 pMOS
+     - 4.4 mV
+     - 53.4 and 59.2 %
+   * - buffer bias diode MNBD
+     - 4 x 0.42/0.15 nMOS
+     - 20.1 mV
+     - 53.5 and 58.1 %
+
+Each moves the duty 2 to 4 % at three sigma, and their sum in quadrature
+gives about 3.5 % of sigma, as the samples show; the clockless sample is a
+tail beyond that. The comparator's mirrors, at 2.5 nA, set the edges: a
+two-fold cut of the spread needs four times their area, which slows their
+nodes further, or more current, which the power aim forbids. No change was
+made; ``duty_mismatch`` stays pending with these figures.
+
 Oscillate window drifting after the comparator's bias doubled
 -------------------------------------------------------------
 With the comparator and buffer at 5 nA, mean(XIN - XOUT) drifted 0.93 mV over
