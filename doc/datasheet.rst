@@ -123,72 +123,75 @@ extracted core and the schematic banks at each row's corner.
      - Value
      - Run
    * - start-up margin at code 63
-     - 3.52 Rm worst at tt; 3.07 Rm worst at 0.55 V over the corners;
-       2.95 Rm worst of 40 mismatch samples a corner
+     - 3.60 Rm worst at tt; 3.15 Rm worst at 0.55 V over the corners;
+       3.00 Rm worst of 40 mismatch samples a corner
      - ``negres`` (CI)
    * - hysteresis at the bias
-     - at most 0.027 mV; at most 0.004 mV with VS 50 mV higher (schematic)
+     - at most 0.026 mV; at most 0.0024 mV with VS 50 mV higher
+       (schematic)
      - ``hysteresis`` (CI); ``make hysteresis-vs``
    * - bias settling from power-up
-     - 1.9 ms worst; within 2.9 ms of a reference 10 ms late
+     - 0.3 to 2.8 ms, and 12.0 ms at tt 70 C; within 2.3 ms of a reference
+       10 ms late (ss and ff)
      - ``startup`` (CI); ``make powerup``
    * - supply pushing, worst code
-     - 4.68 ppm (ss 0 C, code 0)
+     - 3.85 ppm (ss 0 C, code 0); 1.31 ppm at the best corner
      - ``pushing`` (CI)
    * - lowest sustaining rail
      - 0.36 V at tt
      - ``minrail`` (CI)
    * - pins at the operating point, XIN - XOUT
-     - at most 0.033 mV (ss 0 C)
+     - at most 0.32 mV (ss 0 C)
      - ``negres`` (CI)
    * - frequency offset at code 32
-     - -31.87 ppm at tt 25 C; -31.29 and -33.10 ppm at tt 0 and 70 C,
-       -67.11 and -67.39 ppm at ss, +1.13 and +6.25 ppm at ff (-33.27 ppm
-       at tt 25 C in the CI run before the comparator rows were redrawn,
-       which took about 5 fF of wiring off each pin)
-     - ``oscillate`` (``signoff sim``)
+     - -10.98 ppm at tt 25 C; -11.17 and -13.11 ppm at tt 0 and 70 C,
+       -46.39 and -49.43 ppm at ss, +24.11 and +28.79 ppm at ff
+     - ``oscillate`` (CI)
+   * - steady XIN amplitude at code 32
+     - 168.3 mV at tt 25 C; 87.9 mV (ff 70 C) to 206.1 mV (ss 0 C)
+     - ``oscillate`` (CI)
    * - the window against the steady state
-     - the steady clock lies about 2.2 ppm below the window at tt 25 C;
-       bound 4.4 ppm
+     - the steady clock lies about 3.4 ppm below the window at tt 25 C;
+       bound 6.8 ppm
      - ``make window-later``
    * - duty cycle
-     - 54.37 % at tt 25 C; 52.88 to 56.88 % over the corners (ff 0 C);
-       49.4 to 57.6 % with the pins forced at 87 and 192 mV, 40.8 to 62.1 %
-       over 16 mismatch samples a corner (the ``duty_mismatch`` row, pending)
-     - ``oscillate`` and ``duty`` (``signoff sim``, after the comparator
-       and buffer were redrawn)
+     - 51.79 % at tt 25 C; 51.30 to 54.19 % over the corners (ff 0 C);
+       46.1 to 56.3 % with the pins forced at 88 and 206 mV; over 16
+       mismatch samples a corner 43.1 to 80.2 %, and one sample at tt 0 C
+       with no clock (the ``duty_mismatch`` row, pending)
+     - ``oscillate`` (CI); ``duty`` (CI, and ``signoff sim`` without
+       mismatch)
    * - power of the whole macro
-     - 55.1 nW at tt 25 C (46.8 nW from VDDL); 87.3 nW at ff 70 C (77.8 nW
-       from VDDL)
-     - ``oscillate`` (``signoff sim``, after the comparator and buffer were
-       redrawn)
+     - 54.9 nW at tt 25 C (46.6 nW from VDDL); 39.1 nW at ss 0 C to
+       87.2 nW at ff 70 C (77.7 nW from VDDL)
+     - ``oscillate`` (CI)
    * - power of the core alone
-     - 40.5 nW at the worst corner
-     - ``core_power`` (``signoff run signoff/frisk_core.toml``)
+     - 32.2 nW at tt, 26.4 nW at ss, 40.5 nW at ff
+     - ``core_power`` (CI, ``signoff run signoff/frisk_core.toml``)
    * - trim range about code 32
-     - +62.8 to +113.1 ppm up, -71.8 to -98.3 ppm down over the corners
+     - +66.8 to +113.4 ppm up, -75.9 to -102.3 ppm down over the corners
        (least at ff 0 C); the rows ask for 100 ppm
      - ``model`` (CI)
    * - trim step
-     - 1.60 to 3.93 ppm between adjacent codes, monotonic
+     - 1.59 to 3.92 ppm between adjacent codes, monotonic
      - ``model`` (CI)
    * - error after trim, Lm -80 to +80 ppm
-     - 4.6 ppm at ff 0 C to 55.4 ppm at ff 70 C; 10.1 ppm at tt 0 C
+     - 2.8 ppm at ff 0 C to 38.6 ppm at ff 70 C; 9.6 ppm at tt 0 C
      - ``model`` (CI)
    * - model against the transistors, code 32
-     - 2.25 ppm at tt 25 C: -35.52 ppm from the model at the window's 156.9 mV
-       fundamental against -33.27 ppm from the transient; the model's steady
-       state is 173.8 mV and -50.26 ppm
+     - 2.40 ppm at tt 25 C: -13.38 ppm from the model at the window's 166 mV
+       fundamental against -10.98 ppm from the transient; the model's steady
+       state is 187.4 mV and -31.05 ppm
      - ``agreement`` (CI)
    * - pin load at code 32
-     - C1 3.89 pF, C2 2.95 pF, 142 fF between the pins at tt; small-signal
-       offset +8.5 ppm (tt), -36.6 ppm (ss), +42.7 ppm (ff)
+     - C1 3.60 pF, C2 2.92 pF, 127 fF between the pins at tt; small-signal
+       offset +31.7 ppm (tt), -12.6 ppm (ss), +66.1 ppm (ff)
      - ``make figures`` (``load``)
    * - logic rail with no swing
-     - 54.9 nW at tt, 43.8 nW at ss, 70.7 nW at ff
+     - 24.7 nW at tt, 19.9 nW at ss, 32.2 nW at ff
      - ``make figures`` (``idle``)
    * - period jitter estimate (stretch)
-     - 1.21 ns at tt, from .noise at the bias; no periodic noise analysis
+     - 1.14 ns at tt, from .noise at the bias; no periodic noise analysis
        exists in ngspice, so the comparator's switching and the
        large-signal bias are not counted
      - ``jitter`` (CI)

@@ -960,7 +960,9 @@ The run with the step halved and the window doubled, from the same start
 (``make step-halved``'s bench: T/6000, 200 cycles, ``signoff sim`` at tt/25 C,
 extracted core), gives -33.05 ppm and 54.31 % duty: 0.22 ppm above the bench's
 -33.27 ppm with the same duty, the window drifting -0.007 mV. Before the change
-the same pair stood 0.21 ppm apart. That run took 61 min.
+the same pair stood 0.21 ppm apart. That run took 61 min. On the core with
+the redrawn comparator and the 10/0.6 um amplifier pMOS it reads -10.82 ppm
+and 51.79 % against the CI run's -10.98 ppm and 51.79 %, 0.16 ppm apart.
 
 CI time
 -------
@@ -990,6 +992,9 @@ point took 200 s instead of 1050 s (-33.34 ppm, 89.50 nW) and a model point
 118 s instead of about 460 s (tt/0 C: trim_up 78.51 ppm, trimmed_error 10.06
 ppm, against 78.7 and 10.1); the bank fault still fails trim_monotonic there
 (-2.58 ppm).
+With the redrawn comparator and the 10/0.6 um amplifier pMOS as well,
+``make check`` on a clean clone with an empty HOME took 948 s (16 min): the
+rows 662 s and the faults 269 s.
 
 The window against the steady state
 -----------------------------------
@@ -1006,6 +1011,12 @@ line stops short of the zero-growth point because the growth flattens as the
 amplitude rises. A third probe at the secant's estimate would close it but
 moves every clock figure by about -2 ppm, so it is left for the next design
 work, and the bound stands beside the clock rows.
+
+On the core with the redrawn comparator and the 10/0.6 um amplifier pMOS the
+same run took 11 min: -10.98 ppm at 168.3 mV growing 0.064 %, and -15.90 ppm
+at 174.0 mV shrinking 0.029 %. The clock falls 1.45 ppm per per cent of
+amplitude and the growth reaches zero 3.9 mV above the window, so the steady
+clock lies about 3.4 ppm below the window's figure, with a bound of 6.8 ppm.
 
 Large-signal pins in the model
 ------------------------------
@@ -1137,3 +1148,13 @@ swing falls by about a third, and the clock at the low codes moves by up to
 +21 ppm at tt and more at ff, which no choice of code at 25 C can follow. Both
 come from the swing's hold on the frequency (above), so ``trimmed_error``
 stays pending with them.
+
+With the amplifier's 10/0.6 um pMOS and the redrawn comparator the clock at
+code 32 sits at -31 ppm in the model's steady state (tt/25 C), and the
+effective load's shape changed by up to 29 fF at code 0 against code 32. The
+cubic was fitted again (``trim.fit_load`` of the model's 25 C pins at tt, CI
+run of the redrawn core). On the same pins the worst error went from 38.1 to
+38.6 ppm (ff/70 C) and at tt/0 C from 7.5 to 9.6 ppm (``signoff sim ...
+model``): the old table's wrong shape happened to lean against the drift.
+The refitted table stands, since it is the one the typical macro has at
+25 C.

@@ -46,9 +46,9 @@ named where it is used, and ``signoff/pending`` holds what is still open.
      - high
      - MN2 and MP2 are regular-Vt 0.42/15 devices, over four decades weaker
        than the lvt input stacks. With VS held 50 mV above its self-biased
-       level the ramp reads 0.0028, 0.0039 and 0.0006 mV at tt, ss/0 C and
+       level the ramp reads 0.0017, 0.0024 and 0.0004 mV at tt, ss/0 C and
        ff/70 C (``make hysteresis-vs``, schematic, as the amplifier is
-       reached alone).
+       reached alone; 10/0.6 um pMOS).
      - ``no_hysteresis`` at every corner, 0 and 70 C; ``make
        hysteresis-vs``.
    * - 4
@@ -79,7 +79,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        200 cycles) gives -33.05 ppm and 54.31 % duty at tt/25 C, against
        -33.27 ppm and 54.31 % from the oscillate run at T/3000 and 100
        cycles (both ``signoff sim``, extracted): 0.22 ppm apart, with the
-       window's drift -0.007 mV.
+       window's drift -0.007 mV. On the current core the pair reads -10.82
+       and -10.98 ppm, 0.16 ppm apart, and 51.79 % duty both.
      - ``oscillate`` at all seven points prints both probes' growth, the
        start amplitude and the window's growth; ``make step-halved``.
    * - 6
@@ -100,8 +101,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
      - medium
      - A start-up pair across the pseudo-resistor holds XIN on XOUT until a
        50 pA ramp lifts its gate to VDDO. From power-up the bias settles
-       within 2.9 ms of the reference's arrival in every rail order (``make
-       powerup``).
+       within 3.0 ms of the reference's arrival in every rail order (``make
+       powerup`` on the current core).
      - ``bias_startup`` at every corner, 0 and 70 C; ``make powerup``.
    * - 8
      - Gm twice the need: pulling of 23-35 ppm, and the reference fixture
@@ -112,10 +113,10 @@ named where it is used, and ``signoff/pending`` holds what is still open.
    * - 9
      - A trim change while running displaces the bias.
      - low
-     - A code change kicks XIN by at most 0.82 mV, which returns within 0.2
+     - A code change kicks XIN by at most 0.89 mV, which returns within 0.2
        mV in 0.11 ms, but at ss/0 C the split between the pins takes
-       seconds to decay when there is no swing (2.7 mV left 0.59 s after 31
-       to 32, ``make trimchange``). The crystal's own envelope settles with
+       seconds to decay when there is no swing (2.9 mV left 0.59 s after 31
+       to 32, ``make trimchange`` on the current core). The crystal's own envelope settles with
        2Lm/Rm = 0.26 s, which the run does not hold (no motional branch).
        The tester's wait is 1.3 s after a code change: five envelope time
        constants, longer than the bias's.
@@ -293,12 +294,14 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        0.42/1 um pull-down carries a 32 nA head, 0.51 to 0.54 V over 12
        mismatch seeds (schematic, tt), under an 80 nA limit three times the
        head. The ``duty`` bench forces the drawn core's pins through
-       100 kohm at 87 and 192 mV and gives 49.4 to 57.6 % over the corners
-       at 0 and 70 C; ``oscillate`` gives 52.9 to 56.9 %. The project row
-       ``duty_mismatch`` runs it on 16 samples at every corner: 40.8 to
-       62.1 %, one sample above 60 % at 0 C, so it stands pending. The
-       comparator's edges stay slow at 2.5 nA (design failures, comparator
-       output and buffer redrawn).
+       100 kohm at 88 and 206 mV, the least and greatest steady amplitudes,
+       and gives 46.1 to 56.3 % over the corners at 0 and 70 C (``signoff
+       sim``); ``oscillate`` gives 51.3 to 54.2 % (CI). The project row
+       ``duty_mismatch`` runs it on 16 samples at every corner: 43.1 to
+       80.2 %, and one sample at tt/0 C has no clock, so it stands pending.
+       The comparator's edges stay slow at 2.5 nA, and its mirrors set the
+       spread (design failures, comparator output and buffer redrawn; Duty
+       under mismatch).
      - ``duty`` (``oscillate``); ``duty_mismatch`` (``duty``, 16 samples,
        pending).
    * - 28
@@ -310,9 +313,9 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        the spine end of the comparator rows and CMP carries 19 fF; IBC is
        2.5 nA again, the comparator's upper branch runs at gain 1 with the
        pull-up at gain 2, and the buffer's limits are tapered with its
-       switching devices by the spine. The macro draws 55.1 nW at tt/25 C,
-       46.8 nW of it from VDDL, 69.6 nW at ff/0 C and 87.3 nW at ff/70 C
-       (``oscillate``, extracted), against aims of 45 and 75 nW that are
+       switching devices by the spine. The macro draws 54.9 nW at tt/25 C,
+       46.6 nW of it from VDDL, 69.4 nW at ff/0 C and 87.2 nW at ff/70 C
+       (``oscillate``, CI, extracted), against aims of 45 and 75 nW that are
        not met (design failures, comparator output and buffer redrawn).
      - ``power`` at tt/25 C; power by rail at every corner (``oscillate``).
    * - 29
@@ -326,8 +329,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        30 fF off XIN, which gives 3.1 to 3.3 ppm (scratch copies of
        ``pushing``, extracted). The amplifier's pMOS fingers went from 25/1
        to 10/0.6 um, which cuts the change of C1 between the rails at ss/0 C
-       and code 32 from -19.6 to -3.2 fF. Pushing is now 3.68 ppm worst
-       (ss/0 C, extracted), although the mirror's drop there fell from 92 to
+       and code 32 from -19.6 to -3.2 fF. Pushing is now 3.85 ppm worst
+       (ss/0 C, CI, extracted), although the mirror's drop there fell from 92 to
        83 mV (design failures, Pushing through the amplifier's pMOS gate
        area).
      - ``pushing`` at every corner.
@@ -341,10 +344,14 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        ``itl1=2000``; the window is unchanged. The slowest point takes
        21.2 min and tt/25 C moved by 0.07 ppm and 0.006 % of duty
        (``signoff sim``, extracted; design failures, Oscillate bench
-       time). ``make step-halved`` stands 0.22 ppm from it. With the model
+       time). ``make step-halved`` stands 0.22 ppm from it (0.16 ppm on
+       the current core). With the model
        and agreement benches and the bank fault added, ``make check`` on a
-       clean clone took 3429 s, still over the aim (design failures, CI
-       time).
+       clean clone took 3429 s, still over the aim. The benches now simulate
+       the core's extraction with its parallel fingers merged and a bank
+       with one multiplied instance per bit, 4.7 times faster with the
+       periods equal within 0.003 ppm, and ``make check`` took 948 s
+       (design failures, CI time).
      - Wall time of ``make check``, printed by ``.ci/run``.
    * - 31
      - The long-window run (``make window-later``), ten oscillate windows,
@@ -354,8 +361,9 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        one core): the clock falls 0.87 ppm per mV and the growth reaches
        zero 2.55 mV above the window, so the steady tt/25 C clock lies about
        2.2 ppm below the window's; with a factor of two the bound is 4.4
-       ppm, over the 1 ppm aimed at (design failures, The window against
-       the steady state).
+       ppm, over the 1 ppm aimed at. On the current core the same run takes
+       11 min and gives 3.4 ppm, bound 6.8 ppm (design failures, The window
+       against the steady state).
      - ``make window-later``.
 
 Range crossings
@@ -371,11 +379,13 @@ MIM high, the CI corner ``ss_000C``; ff at 70 C on the low rails, 0.55 V and
 also run at the other temperatures of their rows. The longer benches
 (``startup``, ``pushing``, ``oscillate``, ``minrail``) were not run there.
 
-No block stops working at the crossings and no row is missed. The least
-start-up margin is 2.78 Rm at 0.55 V (ff devices, MIM high, 70 C) and 3.02 Rm
-on that corner's 0.65 V, and the largest hysteresis is 0.027 mV (ss/0 C), the
-same figures as the review of the drawn core found there. The amplifier's
-intrinsic gain is lowest at ff/70 C on 0.55 V, 7.6.
+No block stops working at the crossings and no row is missed (the run of
+the core with the redrawn comparator and the 10/0.6 um amplifier pMOS). The
+least start-up margin is 2.74 Rm at 0.55 V (ff devices, MIM high, 70 C) and
+3.01 Rm on that corner's 0.65 V, and the largest hysteresis is 0.026 mV
+(ss/0 C); the review of the earlier drawn core found 2.78 Rm, 3.02 Rm and
+0.027 mV there. The amplifier's intrinsic gain is lowest at ff/70 C on
+0.55 V, 6.0.
 
 Start-up margin at code 63 (``negres``). On the corners whose rail is 0.55 V
 the points of the 0.55 V rows repeat these exactly.
@@ -393,100 +403,100 @@ the points of the 0.55 V rows repeat these exactly.
    * - ``ss_000C``
      - 0.55 V
      - 0 C
-     - 3.58
-     - 32.9
-     - 1.9
+     - 3.68
+     - 320
+     - 0.82
      - 0.151
    * - ``ss_000C``
      - 0.55 V
      - 25 C
-     - 3.44
-     - 23.3
-     - 0.47
+     - 3.55
+     - 25.8
+     - 0.46
      - 0.208
    * - ``ss_000C``
      - 0.55 V
      - 70 C
-     - 3.07
-     - 1.16
-     - 0.022
+     - 3.15
+     - 1.13
+     - 0.027
      - 0.308
    * - ``ff_070C_low_rail``
      - 0.55 V
      - 0 C
-     - 4.98
-     - 0.072
+     - 5.15
+     - 0.155
      - 0.11
      - 0.318
    * - ``ff_070C_low_rail``
      - 0.55 V
      - 25 C
-     - 4.61
-     - 0.0077
-     - 0.14
+     - 4.73
+     - 0.0579
+     - 0.15
      - 0.374
    * - ``ff_070C_low_rail``
      - 0.55 V
      - 70 C
-     - 3.54
-     - 0.0038
-     - 0.62
+     - 3.49
+     - 0.00449
+     - 0.63
      - 0.472
    * - ``ff_070C_mim_high``
      - 0.65 V
      - 0 C
-     - 3.94
-     - 0.25
-     - 0.051
+     - 4.05
+     - 0.152
+     - 0.054
      - 0.418
    * - ``ff_070C_mim_high``
      - 0.65 V
      - 25 C
-     - 3.67
-     - 0.012
-     - 0.32
+     - 3.75
+     - 0.0663
+     - 0.33
      - 0.474
    * - ``ff_070C_mim_high``
      - 0.65 V
      - 70 C
-     - 3.02
-     - 0.0045
-     - 0.81
+     - 3.01
+     - 0.00458
+     - 0.82
      - 0.572
    * - ``ff_070C_mim_high``
      - 0.55 V
      - 0 C
-     - 3.85
-     - 0.029
+     - 3.96
+     - 0.257
      - 0.11
      - 0.318
    * - ``ff_070C_mim_high``
      - 0.55 V
      - 70 C
-     - 2.78
-     - 0.0037
-     - 0.62
+     - 2.74
+     - 0.00417
+     - 0.63
      - 0.472
    * - ``ss_000C_mim_low``
      - 0.55 V
      - 0 C
-     - 4.64
-     - 32.9
-     - 1.9
+     - 4.80
+     - 320
+     - 0.82
      - 0.151
    * - ``ss_000C_mim_low``
      - 0.55 V
      - 25 C
-     - 4.46
-     - 23.3
-     - 0.47
+     - 4.63
+     - 25.8
+     - 0.46
      - 0.208
    * - ``ss_000C_mim_low``
      - 0.55 V
      - 70 C
-     - 3.98
-     - 1.16
-     - 0.022
+     - 4.11
+     - 1.13
+     - 0.027
      - 0.308
 
 Amplifier bias and hysteresis (``hysteresis``). Trip points are the ramp's
@@ -507,74 +517,74 @@ offset from the self-biased level at the output's crossings, reached 25 s and
      - Hysteresis (mV)
    * - ``ss_000C``
      - 0 C
-     - 458.4
-     - 243.5
-     - 339.4
-     - 175.1
-     - 63.7, 36.8
-     - 25.03, 74.98
-     - 0.027
+     - 466.6
+     - 243.3
+     - 330.0
+     - 133.8
+     - 49.7, 24.2
+     - 25.02, 74.99
+     - 0.026
    * - ``ss_000C``
      - 70 C
-     - 297.9
+     - 299.3
      - 140.8
-     - 294.9
-     - 61.9
-     - -61.3, -76.3
+     - 290.3
+     - 47.8
+     - -67.3, -82.6
      - 24.97, 75.04
      - 0.015
    * - ``ff_070C_low_rail``
      - 0 C
-     - 339.5
+     - 339.4
      - 202.4
-     - 362.5
-     - 83.3
-     - 147.8, 131.6
+     - 357.6
+     - 57.0
+     - 150.1, 134.1
      - 25.07, 74.93
      - 0.016
    * - ``ff_070C_low_rail``
      - 70 C
-     - 169.9
+     - 164.1
      - 100.8
-     - 320.2
-     - 7.6
-     - 834.7, 833.2
-     - 25.42, 74.58
-     - 0.0015
+     - 315.7
+     - 6.0
+     - 1089.1, 1087.8
+     - 25.55, 74.46
+     - 0.0013
    * - ``ff_070C_mim_high``
      - 0 C
-     - 361.9
+     - 360.4
      - 202.7
-     - 368.3
-     - 109.7
-     - 100.4, 79.3
+     - 364.1
+     - 75.3
+     - 104.4, 83.5
      - 25.05, 74.96
      - 0.021
    * - ``ff_070C_mim_high``
      - 70 C
-     - 187.3
+     - 180.1
      - 101.1
-     - 325.1
-     - 11.4
-     - 312.5, 309.9
-     - 25.16, 74.85
-     - 0.0026
+     - 321.1
+     - 8.7
+     - 513.4, 511.1
+     - 25.26, 74.74
+     - 0.0022
    * - ``ss_000C_mim_low``
      - 0 C
-     - 458.4
-     - 243.5
-     - 338.9
-     - 180.8
-     - 61.2, 39.2
-     - 25.03, 74.98
-     - 0.022
+     - 466.6
+     - 243.3
+     - 329.4
+     - 137.0
+     - 47.2, 26.6
+     - 25.02, 74.99
+     - 0.021
    * - ``ss_000C_mim_low``
      - 70 C
-     - 297.9
+     - 299.3
      - 140.8
-     - 294.5
-     - 62.6
-     - -62.7, -75.0
+     - 289.9
+     - 48.2
+     - -68.8, -81.1
      - 24.97, 75.04
      - 0.012
 
@@ -597,36 +607,36 @@ same range as its mean.
      - Lowest IBC (V)
    * - ``ss_000C``
      - 1.62 V
-     - 43.8
-     - 33.5 to 43.8
+     - 19.9
+     - 15.6 to 19.9
      - 0.000, 1.62
-     - 0.013 to 1.604
+     - 0.012 to 1.606
      - 0.151
-     - 0.304
+     - 0.282
    * - ``ff_070C_low_rail``
      - 1.62 V
-     - 51.3
-     - 39.7 to 71.9
+     - 23.6
+     - 18.8 to 23.6
      - 0.000, 1.62
-     - 0.016 to 1.602
+     - 0.015 to 1.604
      - 0.472
-     - 0.180
+     - 0.153
    * - ``ff_070C_mim_high``
      - 1.98 V
-     - 70.7
-     - 54.9 to 101.0
+     - 32.2
+     - 25.9 to 32.2
      - 0.000, 1.98
-     - 0.017 to 1.961
+     - 0.016 to 1.964
      - 0.572
-     - 0.181
+     - 0.152
    * - ``ss_000C_mim_low``
      - 1.62 V
-     - 43.8
-     - 33.5 to 43.8
+     - 19.9
+     - 15.6 to 19.9
      - 0.000, 1.62
-     - 0.013 to 1.604
+     - 0.012 to 1.606
      - 0.151
-     - 0.304
+     - 0.282
 
 Pin load at code 32 (``load``), at each corner's own rail and temperature.
 
@@ -639,22 +649,22 @@ Pin load at code 32 (``load``), at each corner's own rail and temperature.
      - C12 (fF)
      - Small-signal offset (ppm)
    * - ``ss_000C``
-     - 4.245
-     - 3.287
-     - 139.6
-     - -36.6
+     - 3.912
+     - 3.252
+     - 121.7
+     - -12.6
    * - ``ff_070C_low_rail``
-     - 3.544
-     - 2.695
-     - 201.8
-     - +40.2
+     - 3.296
+     - 2.667
+     - 182.9
+     - +64.5
    * - ``ff_070C_mim_high``
-     - 4.087
-     - 3.278
-     - 197.2
-     - -37.5
+     - 3.843
+     - 3.249
+     - 181.4
+     - -18.1
    * - ``ss_000C_mim_low``
-     - 3.695
-     - 2.686
-     - 139.7
-     - +44.5
+     - 3.362
+     - 2.651
+     - 121.7
+     - +73.2

@@ -20,11 +20,22 @@ class Load:
     """Effective load on the crystal against code that the tester assumes, a cubic in the
     code fitted to the typical model at 25 C (datasheet, trim procedure). The steady
     amplitude falls as the code rises, so the step is not constant. Only differences
-    between codes count, because the fit adds any common part to the shunt capacitance."""
-    coefficients: tuple = (1.755e-12, 7.355e-15, 9.32e-17, -3.71e-19)
+    between codes count, because the fit adds any common part to the shunt capacitance.
+    The coefficients are fit_load of the model's codes 0-63 from its 25 C block runs
+    at tt, in the CI run of the core with the redrawn comparator (macro_trim.npz)."""
+    coefficients: tuple = (1.707e-12, 6.110e-15, 1.0533e-16, -4.2815e-19)
 
     def capacitance(self, code):
         return sum(c * code ** power for power, c in enumerate(self.coefficients))
+
+
+def fit_load(codes, frequencies):
+    """Cubic coefficients in the code of the effective load Cm/((f/fs)^2 - 1) - C3,
+    fs being the nominal crystal's series frequency."""
+    import numpy as np
+    series = 1 / (2 * math.pi * math.sqrt(network.LM * network.CM))
+    loads = network.CM / ((np.asarray(frequencies) / series) ** 2 - 1) - network.C3
+    return tuple(float(c) for c in np.polynomial.polynomial.polyfit(codes, loads, 3))
 
 
 NOMINAL_LOAD = Load()

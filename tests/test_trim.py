@@ -1,6 +1,6 @@
 import pytest
 
-from frisk_tick import model, trim
+from frisk_tick import model, network, trim
 
 
 def measured(codes, lm_ppm=0.0, shunt=0.95e-12):
@@ -67,3 +67,12 @@ def test_cli_rejects_bad_input(argv, capsys):
     else:
         assert trim.main(argv) == 2
         assert "error:" in capsys.readouterr().err
+
+
+def test_fit_load_gives_back_a_known_cubic():
+    known = trim.Load((1.7e-12, 6e-15, 1e-16, -4e-19))
+    codes = list(range(64))
+    frequencies = [model.load_frequency(known.capacitance(code), network.C3) for code in codes]
+    fitted = trim.fit_load(codes, frequencies)
+    for got, want in zip(fitted, known.coefficients):
+        assert got == pytest.approx(want, rel=1e-6)

@@ -39,45 +39,54 @@ it.
 
 All figures are on the extracted core, with the banks and fixed MIMs as
 schematics, from the CI run of `make check` on a clean clone with an empty
-HOME (57 min on 8 cores, over the 35 min aimed at; see the design
-failures, CI time). Every simulation runs with `vntol=1e-10`. The
-trim rows come from the Python model, whose pins and banks are block runs at
-each row's corner. What is not met or not built stands in `signoff/pending`.
+HOME (948 s, 16 min, on 8 cores). Every simulation runs with `vntol=1e-10`.
+The trim rows come from the Python model, whose pins and banks are block runs
+at each row's corner. What is not met or not built stands in
+`signoff/pending`.
 
 | row | limit | figure | bench and points |
 |---|---|---|---|
-| startup_margin_typ | at least 3 Rm | 3.52 Rm worst | negres, tt, 0/25/70 C |
-| startup_margin_corners | at least 2 Rm | 3.07 Rm worst | negres, every corner at 0.55 V |
-| startup_margin_mismatch | at least 2 Rm | 2.95 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
-| pin_split (project row) | at most 2 mV | 0.033 mV worst (ss 0 C) | negres, every corner, 0 and 70 C |
-| no_hysteresis | at most 1 mV | 0.027 mV worst, the ramp's own lag | hysteresis, every corner |
-| bias_startup | at most 5 s | 1.9 ms worst | startup, every corner |
-| pushing | at most 5 ppm | 4.68 ppm worst (ss 0 C, code 0) | pushing, every corner |
-| clock_typ | +/-100 ppm | -33.27 ppm | oscillate, tt 25 C |
-| power | at most 150 nW | 89.5 nW | oscillate, tt 25 C |
-| clock_corners | +/-200 ppm | -68.53 to +4.67 ppm | oscillate, every corner, 0 and 70 C |
-| duty | 40-60 % | 49.91 to 58.13 % (58.13 % at ss 0 C) | oscillate, every corner, 0 and 70 C |
-| trim_up | at least 100 ppm | 62.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_down | at least 100 ppm | 71.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_step | at most 9 ppm | 3.93 ppm worst | model, every corner, 0 and 70 C |
-| trim_monotonic | at least 0 ppm | 1.60 ppm least step | model, every corner, 0 and 70 C |
-| trimmed_error | at most 5 ppm | 55.4 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
-| model_agreement | at most 5 ppm | 2.25 ppm (model -35.52, transient -33.27 ppm) | agreement, tt 25 C |
+| startup_margin_typ | at least 3 Rm | 3.60 Rm worst | negres, tt, 0/25/70 C |
+| startup_margin_corners | at least 2 Rm | 3.15 Rm worst | negres, every corner at 0.55 V |
+| startup_margin_mismatch | at least 2 Rm | 3.00 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
+| pin_split (project row) | at most 2 mV | 0.32 mV worst (ss 0 C) | negres, every corner, 0 and 70 C |
+| no_hysteresis | at most 1 mV | 0.026 mV worst, the ramp's own lag | hysteresis, every corner |
+| bias_startup | at most 5 s | 12.0 ms worst (tt 70 C) | startup, every corner |
+| pushing | at most 5 ppm | 3.85 ppm worst (ss 0 C, code 0) | pushing, every corner |
+| clock_typ | +/-100 ppm | -10.98 ppm | oscillate, tt 25 C |
+| power | at most 150 nW | 54.9 nW | oscillate, tt 25 C |
+| clock_corners | +/-200 ppm | -49.43 to +28.79 ppm | oscillate, every corner, 0 and 70 C |
+| duty | 40-60 % | 51.30 to 54.19 % | oscillate, every corner, 0 and 70 C |
+| duty_mismatch (project row) | 40-60 % | not measured: one of 16 samples has no clock at tt 0 C, missed | duty, 16 samples, every corner, 0 and 70 C |
+| trim_up | at least 100 ppm | 66.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_down | at least 100 ppm | 75.9 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_step | at most 9 ppm | 3.92 ppm worst | model, every corner, 0 and 70 C |
+| trim_monotonic | at least 0 ppm | 1.59 ppm least step | model, every corner, 0 and 70 C |
+| trimmed_error | at most 5 ppm | 38.6 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
+| model_agreement | at most 5 ppm | 2.40 ppm (model -13.38, transient -10.98 ppm) | agreement, tt 25 C |
 | min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
-| jitter (stretch) | none | 1.21 ns, an estimate | jitter, tt |
+| jitter (stretch) | none | 1.14 ns, an estimate | jitter, tt |
 
 The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
 planted layout fault and its power row. The pseudo-resistor fault (wells on
 VSS) fails `pin_split`, and a bank unit wired to the wrong bit fails
-`trim_monotonic` (its least step reads -2.6 to -3.7 ppm in the model).
+`trim_monotonic` (its least step reads -2.6 to -3.9 ppm in the model).
 
 The model misses three trim rows. Near its steady swing the amplifier's XOUT
 rises past VS, and the clock falls about 0.9 ppm per mV of swing; the swing
 grows as the code falls, which compresses the trim range, and shrinks as the
 temperature rises, which moves the trimmed clock. Larger bank units widen
-the range but raise pushing at ss 0 C past 5 ppm. The attempts are in
-doc/design_failures.rst. The oscillate window at tt 25 C lies about 2.2 ppm
-above the steady clock (bound 4.4 ppm, `make window-later`).
+the range but raised pushing at ss 0 C past 5 ppm with the amplifier's
+earlier 25/1 um pMOS. The attempts are in doc/design_failures.rst. The
+oscillate window at tt 25 C lies about 3.4 ppm above the steady clock (bound
+6.8 ppm, `make window-later`).
+
+The duty under mismatch is missed: on the `duty` bench one sample of 16 at
+tt 0 C has no clock at 88 mV, as the comparator's output, slewing on 2.5 nA,
+stops above buffer stage 1's trip, and the others spread from 43.1 to 80.2 %.
+The macro draws 54.9 nW at tt 25 C, under the 55 nW design target of the
+architecture but over the 45 nW aimed at, and 87.2 nW at ff 70 C. Both stand
+in `signoff/pending` with their causes.
 
 ## Commands
 
@@ -94,8 +103,8 @@ means every failure is listed in `signoff/pending`, which CI prints.
 Other targets: `make netlist` (xschem to spice/), `make test` (pytest),
 `make survey` (the device survey), `make blocks` (the comparator, buffer and
 bank block benches), `make layout` (the core's GDS), `make extracted` (its
-merged netlist, which `make check` builds first) and `make layout-png` (doc/frisk_core.png, through KLayout's Python
-module in `PYTHON_EXE`). The runs outside CI, whose results the design review
+merged netlist, which `make check` builds first) and `make layout-png`
+(doc/frisk_core.png, through KLayout's Python module in `PYTHON_EXE`). The runs outside CI, whose results the design review
 records, are `make crossings`, `make powerup`, `make trimchange`,
 `make hysteresis-vs`, `make step-halved` and `make window-later` (all of them:
 `make runs`); their configurations and decks are in benches/runs/.
@@ -106,7 +115,7 @@ records, are `make crossings`, `make powerup`, `make trimchange`,
 |---|---|
 | xschem/ | leaf schematics, `gen_capbank.py` and the bank it writes, xschemrc |
 | spice/ | frisk_core.spice, frisk_tick.spice (hand-written), netlists from xschem |
-| layout/ | the core's Magic script and the PNG plot script |
+| layout/ | the core's Magic script, the script that merges the extraction's parallel fingers, and the PNG plot script |
 | benches/ | ngspice decks, fixtures, the post script that fails a run on a transient operating point, and runs/ for the runs outside CI |
 | frisk_tick/ | the model (`model.py`), the trim procedure (`trim.py`), their block runs, measurement code, the command benches (oscillate, model, agreement, jitter) and the window runs |
 | tests/ | pytest, its cases, and the planted faults (patches) |
