@@ -61,7 +61,7 @@ layout:
 	@test -s build/layout/frisk_core.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # the benches simulate Magic's netlist of the core with its parallel fingers merged,
-# 4.7 times faster with the multiplied bank units and equal within 0.01 ppm
+# 4.7 times faster with the multiplied bank units, periods equal within 0.003 ppm
 extracted: layout
 	rm -f build/extracted/frisk_core.spice build/extracted/frisk_core_merged.spice
 	signoff extract signoff/frisk_core.toml frisk_core > build/layout/extract.log

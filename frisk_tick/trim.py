@@ -32,8 +32,10 @@ class Load:
 def fit_load(codes, frequencies):
     """Cubic coefficients in the code of the effective load Cm/((f/fs)^2 - 1) - C3,
     fs being the nominal crystal's series frequency."""
+    # the tester's procedure itself needs neither numpy nor the model
     import numpy as np
-    series = 1 / (2 * math.pi * math.sqrt(network.LM * network.CM))
+    from . import model
+    series = model.series_frequency()
     loads = network.CM / ((np.asarray(frequencies) / series) ** 2 - 1) - network.C3
     return tuple(float(c) for c in np.polynomial.polynomial.polyfit(codes, loads, 3))
 

@@ -3,9 +3,8 @@
 kit writes a multiplied device: m for the current, mult for the mismatch. The
 junction areas and perimeters are averaged, so each net keeps its total."""
 import argparse
-import re
+import itertools
 import sys
-from collections import OrderedDict
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -21,7 +20,7 @@ def logical_lines(text):
 
 
 def merge(text):
-    out, fingers, names = [], OrderedDict(), iter(range(1 << 30))
+    out, fingers, names = [], {}, itertools.count()
 
     def flush():
         for (model, drain, gate, source, body, size), group in fingers.items():
@@ -41,13 +40,13 @@ def merge(text):
             continue
         drain, gate, source, body, model = words[1:6]
         values = dict(word.lower().split("=", 1) for word in words[6:])
-        if re.search(r"\bm(ult)?=", " ".join(words[6:]).lower()):
+        if "m" in values or "mult" in values:
             raise SystemExit(f"already multiplied: {line}")
         junction = {key: float(values.get(key, 0)) for key in JUNCTIONS}
         # a finger is the same device with drain and source exchanged
         if source < drain:
             drain, source = source, drain
-            junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
+            junction = dict(zip(("as", "ad", "ps", "pd"), (junction[key] for key in JUNCTIONS)))
         size = f"w={values['w']} l={values['l']}"
         fingers.setdefault((model, drain, gate, source, body, size), []).append(junction)
     return "\n".join(out) + "\n"
