@@ -995,7 +995,8 @@ ppm, against 78.7 and 10.1); the bank fault still fails trim_monotonic there
 With the redrawn comparator and the 10/0.6 um amplifier pMOS as well,
 ``make check`` on a clean clone with an empty HOME took 948 s (16 min): the
 rows 662 s and the faults 269 s. After the trim table was refitted, the last
-clean-clone run took 918 s (rows 641 s, faults 256 s).
+clean-clone run took 918 s (rows 641 s, faults 256 s), and the last one,
+with the same figures, 817 s (rows 577 s, faults 224 s).
 
 The window against the steady state
 -----------------------------------

@@ -350,8 +350,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        clean clone took 3429 s, still over the aim. The benches now simulate
        the core's extraction with its parallel fingers merged and a bank
        with one multiplied instance per bit, 4.7 times faster with the
-       periods equal within 0.003 ppm, and ``make check`` took 948 s and
-       then 918 s (design failures, CI time).
+       periods equal within 0.003 ppm, and ``make check`` took 948 s, then
+       918 s and 817 s (design failures, CI time).
      - Wall time of ``make check``, printed by ``.ci/run``.
    * - 31
      - The long-window run (``make window-later``), ten oscillate windows,

@@ -39,7 +39,8 @@ it.
 
 All figures are on the extracted core, with the banks and fixed MIMs as
 schematics, from the CI run of `make check` on a clean clone with an empty
-HOME (918 s, 15 min, on 8 cores). Every simulation runs with `vntol=1e-10`.
+HOME (817 s, 14 min, on 8 cores; the figures equal the run before it,
+which took 918 s). Every simulation runs with `vntol=1e-10`.
 The trim rows come from the Python model, whose pins and banks are block runs
 at each row's corner. What is not met or not built stands in
 `signoff/pending`.
