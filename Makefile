@@ -2,12 +2,13 @@ PDK ?= sky130A
 export PDK
 PYTHON ?= python3
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
-CELLS = frisk_amp frisk_mirror frisk_pseudores frisk_comp frisk_buf frisk_capbank
+CELLS = frisk_amp frisk_mirror frisk_agc frisk_pseudores frisk_comp frisk_buf frisk_capbank
 NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test check signoff demo survey blocks layout extracted layout-png plots clean \
-	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later
+	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later \
+	envelope-turn
 
 all: netlist
 
@@ -84,7 +85,7 @@ SIM = signoff sim --samples 0
 figures: extracted
 	for bench in load idle; do \
 	  $(SIM) signoff/frisk_tick.toml $$bench -j 3 --out $(RUNS)/$$bench || exit 1; done
-runs: crossings powerup trimchange hysteresis-vs step-halved window-later
+runs: crossings powerup trimchange hysteresis-vs step-halved window-later envelope-turn
 
 crossings: extracted
 	for bench in negres hysteresis idle load; do \
