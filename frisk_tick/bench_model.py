@@ -25,6 +25,35 @@ def trimmed_error(at_trim, here):
     return worst, rows
 
 
+def swing_figures(here, at_trim, codes=(0, model.MID_CODE, 63)):
+    """At each code: the steady XIN swing, XOUT's trough above VSS and peak below VS there,
+    the clock's slope against swing, the end code's emulated swing, and the linear-limit
+    clock drift from `at_trim` (25 C) to `here`, split by pin element."""
+    figures = {}
+    for code in codes:
+        amplitude = here.steady_amplitude(code)
+        trough, headroom = here.xout_room(code, amplitude)
+        figures[f"amplitude_code{code}_mv"] = amplitude * 1e3
+        figures[f"xout_trough_code{code}_mv"] = trough * 1e3
+        figures[f"xout_headroom_code{code}_mv"] = headroom * 1e3
+        figures[f"slope_code{code}_ppm_per_mv"] = here.clock_slope(code, amplitude) * 1e-3
+        for end in here.ends:
+            if end.code == code:
+                figures[f"emulated_amplitude_code{code}_mv"] = end.amplitude * 1e3
+        drift, split = model.linear_drift(at_trim.small_signal(code), here.small_signal(code))
+        figures[f"linear_drift_code{code}_ppm"] = drift
+        for element, value in split.items():
+            figures[f"linear_drift_code{code}_{element}_ppm"] = value
+    return figures
+
+
+def printed(name, value, digits=4):
+    """A figure's `name = number` line; a value that is not finite raises."""
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite ({value})")
+    return f"{name} = {value:.{digits}g}"
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = oscillate.corner()
@@ -47,7 +76,6 @@ def main():
     y_mid = here.small_signal(model.MID_CODE)
     gm = (y_mid[1, 0] - y_mid[0, 1]).real
     print(f"freq_code32_ppm = {model.ppm(frequencies[model.MID_CODE]):.5g}")
-    print(f"amplitude_code32_mv = {amplitudes[model.MID_CODE] * 1e3:.4g}")
     print(f"small_signal_code32_ppm = {model.ppm(model.frequency(y_mid)):.5g}")
     print(f"pulling_ppm = {model.ppm(model.frequency(y_mid)) - model.ppm(model.pulling(y_mid, 0.0)):.4g}")
     print(f"gm_ns = {gm * 1e9:.4g}")
@@ -79,6 +107,8 @@ def main():
     for name, value in model.trim_figures(frequencies).items():
         print(f"{name} = {value:.5g}")
     print(f"trimmed_error_ppm = {worst:.4g}")
+    for name, value in swing_figures(here, at_trim).items():
+        print(printed(name, value))
     return 0
 
 

@@ -6,21 +6,24 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, network, oscillate, spice
+from . import measure, model, network, oscillate, spice
 
 OMEGA = 2 * np.pi * network.F_TARGET
 PERIOD = oscillate.PERIOD
 BITS = 6
-EMULATION_CYCLES = 14
-EMULATION_FROM = 10
+# vs settles on its decoupling over about 15 periods once the loop has set the feed; the
+# hold rings with XOUT's load over about 35, so the measured cycles span one ring
+EMULATION_CYCLES = 55
+EMULATION_FROM = 20
 EMULATION_STEP = PERIOD / 500
 # sweep start, as multiples of the describing-function amplitude
-AMPLITUDE_FACTORS = (1.25, 1.45)
-# split of XOUT's mean from XIN's level per volt of level, for the first step
-SPLIT_SLOPE = -1.7
-SPLIT_TOLERANCE = 2e-3
-LEVEL_RUNS = 3
+AMPLITUDE_FACTORS = (0.9, 1.05)
+# xout's level is held through an inductor, 2 gohm at the clock
+HOLD_INDUCTANCE = 1e4
+LEVEL_STEP = 5e-3
+LEVEL_REACH = 0.05
 OUT_SWING = 1.1
+EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
 
 
 @contextmanager
@@ -97,70 +100,118 @@ def rail_admittance(folder, vlogic, rail):
     return network.y_matrix(z["z11"], z["z12"], z["z21"], z["z22"])
 
 
-def emulate(folder, name, vdd, vlogic, amplitude, level, supply, plate_level):
-    """The macro at code 32 with XIN forced by a sine about `level` and the current that the
+def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+    """The macro at the code with XIN forced by a sine about `level` and the current that the
     source gives XIN taken out of XOUT, as a two-terminal crystal would carry it. XOUT finds
-    its own swing and mean. Returns the split of XOUT's mean from the level, the phasor of
-    the current into XIN and the phasor of V(XOUT)."""
+    its own swing, and an inductor holds its mean at the level and carries the mean current
+    that XOUT would otherwise take. Returns the figures over the measured cycles (Emulated)."""
     # the sine's envelope rises over the first cycle, so the start is a plain bias point
     ramp = f"min(time/{PERIOD}, 1)"
-    lines = oscillate.preamble("crystal current emulated", vdd, vlogic) + oscillate.macro(32, vlogic)
+    lines = (oscillate.preamble("crystal current emulated", vdd, vlogic)
+             + oscillate.macro(code, vlogic))
     lines += ["vsense xin drive 0",
               f"bdrive drive 0 v = {level} + {ramp}*{amplitude}*sin({OMEGA}*time)",
               "fcrystal 0 xout vsense 1",
+              f"lhold xout hold {HOLD_INDUCTANCE}", f"vhold hold 0 {level}",
               # with xout held by .ic too, newton stalls at ss/0 C and gmin and source
               # stepping fail; newton itself can spend minutes there, as in the releases
               f".ic v(xdut.xcore.vs)={supply}", f".option itl1={oscillate.RELEASE_ITERATIONS}"]
+    off = [bit for bit, on in enumerate(model.code_bits(code)) if not on]
     for bank, swing in (("in", amplitude), ("out", OUT_SWING * amplitude)):
-        lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={plate_level(swing)}" for bit in range(5)]
+        lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={plate_level(swing)}" for bit in off]
     stop = EMULATION_CYCLES * PERIOD
-    lines += [".control", "set num_threads=1", "save i(vsense) v(xout)",
+    saved = " ".join(EMULATION_VECTORS)
+    lines += [".control", "set num_threads=1", f"save {saved}",
               f"tran {EMULATION_STEP} {stop} 0 {EMULATION_STEP}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"wrdata {name}.txt i(vsense) v(xout)", ".endc", ".end"]
+              f"wrdata {name}.txt {saved}", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, name)
-    table = spice.read_table(Path(folder) / f"{name}.txt")
-    time, start = table["time"], EMULATION_FROM * PERIOD
+    return emulated(spice.read_table(Path(folder) / f"{name}.txt"), level)
+
+
+@dataclass
+class Emulated:
+    """One emulation over its measured cycles: the level, the mean current that XOUT's hold
+    takes, the phasors of the current into XIN and of V(XOUT), XOUT's least and greatest value
+    and VS's mean."""
+    level: float
+    held: float
+    into_in: complex
+    out: complex
+    out_low: float
+    out_high: float
+    vs: float
+
+
+def emulated(table, level, start=EMULATION_FROM * PERIOD, stop=EMULATION_CYCLES * PERIOD):
+    """The figures of an emulation's waveforms between start and stop."""
+    missing = [name for name in ("time", *EMULATION_VECTORS) if name not in table]
+    if missing:
+        raise measure.MeasurementError(f"the emulation wrote no {', '.join(missing)}")
+    time = np.asarray(table["time"], float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16:
+        raise measure.MeasurementError("too few emulation samples in the measured cycles")
+    sensed, held, xout, vs = (np.asarray(table[name], float) for name in EMULATION_VECTORS)
+    if not all(np.all(np.isfinite(v[inside])) for v in (sensed, held, xout, vs)):
+        raise measure.MeasurementError("the emulation's waveforms are not finite")
     # the sensed current flows from XIN into the source
-    into_in = measure.phasor(time, -table["i(vsense)"], network.F_TARGET, start, stop)
-    out = measure.phasor(time, table["v(xout)"], network.F_TARGET, start, stop)
-    split = measure.average(time, table["v(xout)"], start, stop) - level
-    return split, into_in, out
+    return Emulated(level=level, held=measure.average(time, held, start, stop),
+                    into_in=measure.phasor(time, -sensed, network.F_TARGET, start, stop),
+                    out=measure.phasor(time, xout, network.F_TARGET, start, stop),
+                    out_low=float(xout[inside].min()), out_high=float(xout[inside].max()),
+                    vs=measure.average(time, vs, start, stop))
 
 
 @dataclass
 class Swing:
+    code: int
     amplitude: float
     level: float
     into_in: complex
     out: complex
+    out_low: float
+    out_high: float
+    vs: float
+
+    @property
+    def extremes(self):
+        """XOUT's least and greatest value and VS's mean."""
+        return np.array([self.out_low, self.out_high, self.vs])
 
 
-def balanced_swing(folder, vdd, vlogic, amplitude, guess, supply, plate_level):
-    """The emulated swing at the XIN level where XOUT's mean equals it, as the
-    symmetric pseudo-resistor requires, interpolated between the last two runs."""
+def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_level):
+    """The emulated swing at the level where XOUT's hold carries no mean current, as in the
+    oscillator, whose pseudo-resistor holds the pins' means together: runs at `guess` and
+    LEVEL_STEP above it, then at the secant's level, and the figures interpolated between
+    the two runs nearest the balance."""
     runs = []
     level = guess
-    for number in range(LEVEL_RUNS):
-        split, into_in, out = emulate(folder, f"emulate_{amplitude * 1e3:.0f}_{number}", vdd,
-                                      vlogic, amplitude, level, supply, plate_level)
-        runs.append((level, split, into_in, out))
+    for number in range(3):
+        runs.append(emulate(folder, f"emulate_code{code}_{amplitude * 1e3:.0f}_{number}", vdd,
+                            vlogic, code, amplitude, level, supply, plate_level))
         if len(runs) == 1:
-            level = level + split / -SPLIT_SLOPE
+            level = guess + LEVEL_STEP
             continue
-        (l0, s0, *_), (l1, s1, *_) = runs[-2], runs[-1]
-        if s1 == s0:
-            raise measure.MeasurementError("XOUT's mean does not follow the XIN level")
-        level = l1 - s1 * (l1 - l0) / (s1 - s0)
-        if abs(s1) < SPLIT_TOLERANCE:
-            break
-    (l0, s0, i0, o0), (l1, s1, i1, o1) = runs[-2], runs[-1]
-    weight = -s0 / (s1 - s0)
-    if not -1.0 <= weight <= 2.0:
+        first, second = runs[-2], runs[-1]
+        if first.held == second.held:
+            raise measure.MeasurementError("XOUT's mean current does not follow the level")
+        slope = (second.held - first.held) / (second.level - first.level)
+        level = float(np.clip(second.level - second.held / slope, guess - LEVEL_REACH,
+                              guess + LEVEL_REACH))
+    first, second = sorted(runs, key=lambda run: abs(run.held))[:2]
+    if first.held == second.held:
+        raise measure.MeasurementError("XOUT's mean current does not follow the level")
+    weight = -first.held / (second.held - first.held)
+    if not -0.5 <= weight <= 1.5:
         raise measure.MeasurementError(f"no balanced level near {guess:.3f} V at "
-                                       f"{amplitude * 1e3:.0f} mV")
-    return Swing(amplitude, l0 + weight * (l1 - l0), i0 + weight * (i1 - i0),
-                 o0 + weight * (o1 - o0))
+                                       f"{amplitude * 1e3:.0f} mV, code {code}")
+
+    def between(name):
+        return getattr(first, name) + weight * (getattr(second, name) - getattr(first, name))
+
+    return Swing(code, amplitude, *(between(name) for name in
+                                    ("level", "into_in", "out", "out_low", "out_high", "vs")))
 
 
 def swing_admittance(y, swing):
@@ -175,11 +226,11 @@ def swing_admittance(y, swing):
     return changed
 
 
-def swing_at(folder, vdd, vlogic, amplitude, guess, states, plate_level):
-    """The balanced swing at an amplitude, its level search started from `guess`."""
+def swing_at(folder, vdd, vlogic, code, amplitude, guess, states, plate_level):
+    """The balanced swing at the code and an amplitude, its level search started from `guess`."""
     states = np.asarray(states)
     supply = float(np.interp(amplitude, states[:, 0], states[:, 3]))
-    return balanced_swing(folder, vdd, vlogic, amplitude, guess, supply, plate_level)
+    return balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_level)
 
 
 def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
@@ -191,8 +242,8 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     found = []
     guess = float(np.interp(describing, states[:, 0], states[:, 1]))
     for factor in AMPLITUDE_FACTORS:
-        found.append(swing_at(folder, vdd, vlogic, describing * factor, guess, states,
-                              plate_level))
+        found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, describing * factor, guess,
+                              states, plate_level))
         guess = found[-1].level
     (a0, m0), (a1, m1) = ((s.amplitude, crystal_margin(swing_admittance(y, s))) for s in found)
     if m1 == m0:
@@ -201,5 +252,6 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     if not 0.5 * a0 <= steady <= 2 * a1:
         raise measure.MeasurementError(f"steady amplitude {steady * 1e3:.0f} mV lies far "
                                        f"outside {a0 * 1e3:.0f}-{a1 * 1e3:.0f} mV")
-    found.append(swing_at(folder, vdd, vlogic, steady, found[-1].level, states, plate_level))
+    found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, steady, found[-1].level, states,
+                          plate_level))
     return sorted(found, key=lambda s: s.amplitude)

@@ -15,7 +15,9 @@ def temperature():
 
 
 def macro(folder, vdd, vlogic):
-    """The model's view of the macro at the corner, from block runs in `folder`."""
+    """The model's view of the macro at the corner, from block runs in `folder`: swings
+    emulated at code 32 about its steady amplitude and at the end codes' steady amplitudes,
+    then one at each end code itself, at the steady amplitude that the code-32 swings give it."""
     folder = Path(folder)
     y, vin_op = oscillate.small_signal(folder, vdd, vlogic)
     off, steps = blocks.bank_capacitance(folder, vlogic, vin_op)
@@ -23,19 +25,31 @@ def macro(folder, vdd, vlogic):
     plate_level = oscillate.off_plate_balance(folder, vdd, vlogic)
     found = blocks.swings(folder, vdd, vlogic, y, states, plate_level, model.margin)
 
-    def built():
+    def built(ends=()):
+        ordered = sorted(found, key=lambda s: s.amplitude)
         return model.Macro(y, off, steps, [(s.amplitude, blocks.swing_admittance(y, s))
-                                           for s in sorted(found, key=lambda s: s.amplitude)])
+                                           for s in ordered],
+                           [s.extremes for s in ordered], list(ends))
 
     # the end codes' steady swings, so that no code reads the swings extrapolated
-    for code in (0, 63):
+    for code in model.END_CODES:
         amplitude = built().steady_amplitude(code)
         low, high = min(s.amplitude for s in found), max(s.amplitude for s in found)
         if amplitude < low * (1 - SPAN_MARGIN) or amplitude > high * (1 + SPAN_MARGIN):
             nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
-            found.append(blocks.swing_at(folder, vdd, vlogic, amplitude, nearest.level, states,
-                                         plate_level))
-    return built()
+            found.append(blocks.swing_at(folder, vdd, vlogic, model.MID_CODE, amplitude,
+                                         nearest.level, states, plate_level))
+    carried = built()
+    ends = []
+    for code in model.END_CODES:
+        amplitude = carried.steady_amplitude(code)
+        nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
+        swing = blocks.swing_at(folder, vdd, vlogic, code, amplitude, nearest.level, states,
+                                plate_level)
+        ends.append(model.EndSwing(code, amplitude,
+                                   blocks.swing_admittance(carried.small_signal(code), swing),
+                                   swing.extremes))
+    return built(ends)
 
 
 def rails(folder, vlogic):

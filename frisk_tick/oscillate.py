@@ -25,8 +25,12 @@ WINDOW_OPTIONS = "abstol=1e-15 reltol=1e-5"
 PROBE_STRIDE = 5
 PROBE_OPTIONS = "abstol=1e-15 reltol=1e-4"
 RELEASE_ITERATIONS = 2000
+RELEASE_TRIES = 3
+RELEASE_NUDGE = 0.5e-3
 AMPLITUDES = [0.005, 0.04, 0.08, 0.12, 0.16, 0.2, 0.24]
 PASSES = 3
+# vs settles on its decoupling over about 15 periods once the loop has set the feed
+BLOCK_CYCLES = 40
 OFFSETS = [-0.01, 0.0, 0.01]
 
 
@@ -53,15 +57,24 @@ def macro(code, vlogic):
 
 def small_signal(folder, vdd, vlogic, code=32):
     """Pin admittances and bias of the whole macro at the code."""
+    y, values = small_signal_state(folder, vdd, vlogic, code)
+    return y, values["vin_op"]
+
+
+def small_signal_state(folder, vdd, vlogic, code=32):
+    """small_signal, with every printed operating-point value: pins, VS, IREF, and the
+    amplitude loop's detector gate with its share of the XIN swing."""
     deck = preamble("pin admittance", vdd, vlogic) + macro(code, vlogic) + [
         "iin 0 xin dc 0 ac 1", "iout 0 xout dc 0 ac 0",
         ".control", "set num_threads=1", "op",
         "let vin_op = v(xin)", "let vout_op = v(xout)", "let vs_op = v(xdut.xcore.vs)",
-        "let iref_op = v(iref)", "print vin_op vout_op vs_op iref_op",
+        "let iref_op = v(iref)", "let det_op = v(xdut.xcore.det)",
+        "print vin_op vout_op vs_op iref_op det_op",
         f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
         "let z11r = real(v(xin))", "let z11i = imag(v(xin))",
         "let z21r = real(v(xout))", "let z21i = imag(v(xout))",
-        "print z11r z11i z21r z21i",
+        "let coupling = real(v(xdut.xcore.det)/v(xin))",
+        "print z11r z11i z21r z21i coupling",
         "alter iin ac=0", "alter iout ac=1",
         f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
         "let z12r = real(v(xin))", "let z12i = imag(v(xin))",
@@ -74,47 +87,50 @@ def small_signal(folder, vdd, vlogic, code=32):
         raise measure.MeasurementError("XIN and XOUT differ by more than 2 mV at the operating point")
     z = {k: values[k + "r"] + 1j * values[k + "i"] for k in ("z11", "z12", "z21", "z22")}
     y = network.y_matrix(z["z11"], z["z12"], z["z21"], z["z22"])
-    return y, values["vin_op"]
+    if not 0.5 < values["coupling"] <= 1.0:
+        raise measure.MeasurementError(f"detector takes {values['coupling']:.3f} of the XIN swing")
+    return y, values
 
 
 def block_pass(folder, vdd, vlogic, centers, ratio):
-    """One run of the amplifier and its mirror, driven by antiphase sines about each
+    """Runs of the amplifier and its mirror, driven by antiphase sines about each
     amplitude's centre and 10 mV either side; returns, for each amplitude, the mean and
     in-phase output current and VS at the three levels. The comparator's gates add only
     quadrature current and the pseudo-resistor picoamperes, and both, with their nearly
     floating nodes, stall the operating point of so many copies at 0 C, so both are left out.
-    The drawn core holds no amplifier alone, so these are the schematic's amplifier and mirror."""
-    lines = preamble("large-signal block run", vdd, vlogic, "spice/frisk_amp.spice",
-                     "spice/frisk_mirror.spice")
-    stop = 10 * PERIOD
-    names = []
-    for i, (amplitude, center) in enumerate(zip(AMPLITUDES, centers)):
-        for j, offset in enumerate(OFFSETS):
-            n = f"{i}_{j}"
-            names.append(n)
-            lines += [f"xref{n} iref{n} 0 reference",
-                      f"xmirror{n} vddo iref{n} vs{n} ibc{n} ipr{n} 0 frisk_mirror",
-                      f"xamp{n} iref{n} vs{n} in{n} out{n} 0 frisk_amp",
-                      f"vin{n} in{n} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
-                      f"vout{n} out{n} 0 sin({center + offset} {-amplitude * ratio} "
-                      f"{network.F_TARGET})"]
-    saved = " ".join(f"i(vout{n}) v(vs{n})" for n in names)
-    lines += [".control", "set num_threads=1", f"save {saved}",
-              f"tran {PERIOD / 400} {stop} 0 {PERIOD / 200}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"wrdata block.txt {saved}", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "block")
-    table = spice.read_table(Path(folder) / "block.txt")
-    time = table["time"]
+    The amplitude loop takes its share of the feed as it would in the macro, its hold
+    released; the mirror's unused outputs sit on VDDO, so no node of the copies floats.
+    Newton stalls at ss/0 C on seven or more copies of the loop's nearly floating gate, so
+    each amplitude has its own run of three copies.
+    The drawn core holds no amplifier alone, so these are the schematic's amplifier, loop
+    and mirror."""
+    stop = BLOCK_CYCLES * PERIOD
     start = stop - 4 * PERIOD
     result = []
-    for i in range(len(AMPLITUDES)):
+    for i, (amplitude, center) in enumerate(zip(AMPLITUDES, centers)):
+        lines = preamble("large-signal block run", vdd, vlogic, "spice/frisk_amp.spice",
+                         "spice/frisk_mirror.spice", "spice/frisk_agc.spice")
+        for j, offset in enumerate(OFFSETS):
+            lines += [f"xref{j} iref{j} 0 reference",
+                      f"xmirror{j} vddo iref{j} vs{j} vddo vddo 0 ilr{j} frisk_mirror",
+                      f"xamp{j} iref{j} vs{j} in{j} out{j} 0 frisk_amp",
+                      f"xagc{j} vs{j} in{j} ilr{j} vddo 0 det{j} frisk_agc",
+                      f"vin{j} in{j} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
+                      f"vout{j} out{j} 0 sin({center + offset} {-amplitude * ratio} "
+                      f"{network.F_TARGET})"]
+        saved = " ".join(f"i(vout{j}) v(vs{j})" for j in range(len(OFFSETS)))
+        lines += [".control", "set num_threads=1", f"save {saved}",
+                  f"tran {PERIOD / 400} {stop} 0 {PERIOD / 200}",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"wrdata block_{i}.txt {saved}", ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", folder, f"block_{i}")
+        table = spice.read_table(Path(folder) / f"block_{i}.txt")
+        time = table["time"]
         rows = []
         for j in range(len(OFFSETS)):
-            n = f"{i}_{j}"
-            mean, sine, _ = measure.fundamental(time, table[f"i(vout{n})"], network.F_TARGET,
+            mean, sine, _ = measure.fundamental(time, table[f"i(vout{j})"], network.F_TARGET,
                                                 start, stop)
-            rows.append((mean, sine, measure.average(time, table[f"v(vs{n})"], start, stop)))
+            rows.append((mean, sine, measure.average(time, table[f"v(vs{j})"], start, stop)))
         result.append(np.array(rows))
     return result
 
@@ -214,6 +230,7 @@ def released(folder, name, vdd, vlogic, start, stop, step, saved, options, timeo
         "rm xin m1 38.194k", "lm m1 m2 5048.571", f"vkick m2 m3 pwl(0 {-start['charge']} 1u 0)",
         "cm m3 xout 4.68f", "c3 xin xout 1.15p",
         f".ic v(xin)={start['xin']} v(xout)={start['xout']} v(xdut.xcore.vs)={start['vs']}",
+        f".ic v(xdut.xcore.det)={start['det']}",
         f".option {options}",
         # newton spends all 100000 iterations on some releases at ss/0 C (4.5 min);
         # gmin stepping then reaches the same point
@@ -237,12 +254,16 @@ def pin_levels(table, first, last):
             measure.average(time, table["v(xout)"], start, stop))
 
 
-def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level):
+def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level, loop):
     """Pin, VS and plate levels and the kick for a release at the bottom of XIN's swing,
-    the plates offset by as much as each pin's mean is expected to differ from its release."""
+    the plates offset by as much as each pin's mean is expected to differ from its release.
+    The detector gate is AC-coupled to XIN and only teraohms restore its level, so it is
+    released as far below its bias as its share of XIN is below XIN's mean."""
     ratio = abs(network.pin_ratio(y))
+    detector, coupling = loop
     return {"charge": kick(y, amplitude) + xout - xin + expected_in - expected_out,
             "xin": xin, "xout": xout, "vs": supply,
+            "det": detector + coupling * (xin - expected_in),
             "plate_in": plate_level(amplitude) + xin - expected_in,
             "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
 
@@ -253,7 +274,7 @@ def probe(folder, name, vdd, vlogic, start, cycles, step):
                     "v(xin) v(xout)", PROBE_OPTIONS)
 
 
-def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
+def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop, step=STEP):
     """Amplitude at which the envelope neither grows nor shrinks, from the growth rates of
     two short runs released at the describing-function amplitude and AMPLITUDE_STEP above.
     The envelope settles over thousands of cycles, so a window started at the
@@ -261,7 +282,8 @@ def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, s
     rates = []
     for k, trial in enumerate((amplitude, amplitude * AMPLITUDE_STEP)):
         xout = level + abs(network.pin_ratio(y)) * trial
-        start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level)
+        start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level,
+                            loop)
         table = probe(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES, step)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
@@ -279,7 +301,8 @@ def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, s
     return zero
 
 
-def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
+def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
+                  step=STEP):
     """Start state whose XIN and XOUT means agree, so the pseudo-resistor carries no
     mean current, with the off bank plates balanced.
 
@@ -290,7 +313,8 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     probes = []
     for shift in (0.0, 0.005):
         xin = level - amplitude + shift
-        start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level)
+        start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level,
+                            loop)
         table = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
         probes.append((xin, *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
     (x0, in0, out0), (x1, in1, out1) = probes
@@ -300,7 +324,8 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     xin = x0 - (in0 - out0) / slope
     expected_in = in0 + (in1 - in0) / (x1 - x0) * (xin - x0)
     expected_out = out0 + (out1 - out0) / (x1 - x0) * (xin - x0)
-    return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level)
+    return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level,
+                       loop)
 
 
 def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600):
@@ -308,8 +333,18 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600
     step = step or STEP
     stop = (SETTLE_CYCLES + cycles + 2) * PERIOD
     trims = " ".join(f"i(v.xtrim.v{k})" for k in range(6))
-    table = run_macro(folder, "oscillate", vdd, vlogic, start, stop, step,
-                      f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}", timeout)
+    saved = f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}"
+    for attempt in range(RELEASE_TRIES):
+        try:
+            table = run_macro(folder, "oscillate", vdd, vlogic, start, stop, step, saved, timeout)
+            break
+        except spice.SimulationError as error:
+            if "transient op" not in str(error).lower() or attempt == RELEASE_TRIES - 1:
+                raise
+            # newton fails at some release levels under the window's tolerances
+            start = dict(start, xin=start["xin"] + RELEASE_NUDGE)
+            print(f"note: release operating point not found, XIN released "
+                  f"{RELEASE_NUDGE * 1e3:g} mV higher")
     time = table["time"]
     frequency, duty, rises = measure.clock(time, table["v(clk)"], vlogic / 2, cycles)
     split, split_drift, _, _ = measure.window_stats(time, table["v(xin)"] - table["v(xout)"],
@@ -334,24 +369,29 @@ def steady(result):
 
 
 def release_point(folder, vdd, vlogic, step=STEP):
-    """Pin admittance, zero-growth amplitude, DC level, VS and the plate balance function,
-    printing the figures found on the way. The probes run at PROBE_STRIDE times `step`."""
-    y, vin_op = small_signal(folder, vdd, vlogic)
+    """Pin admittance, zero-growth amplitude, DC level, VS, the plate balance function and
+    the detector's bias and coupling, printing the figures found on the way. The probes run
+    at PROBE_STRIDE times `step`."""
+    y, values = small_signal_state(folder, vdd, vlogic)
+    vin_op, loop = values["vin_op"], (values["det_op"], values["coupling"])
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
+    print(f"detector_coupling = {loop[1]:.4g}")
     states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
     amplitude, level, supply = steady_state(y, states)
     print(f"describing_amplitude_mv = {amplitude * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
-    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
+    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
+                            step)
     print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
-    return y, amplitude, level, supply, plate_level
+    return y, amplitude, level, supply, plate_level, loop
 
 
 def steady_start(folder, vdd, vlogic, step=STEP):
     """The release state of the steady oscillation at code 32, printing the figures found on
     the way. The probes run at PROBE_STRIDE times `step`."""
-    y, amplitude, level, supply, plate_level = release_point(folder, vdd, vlogic, step)
-    return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
+    y, amplitude, level, supply, plate_level, loop = release_point(folder, vdd, vlogic, step)
+    return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
+                         step)
 
 
 def main():

@@ -1,14 +1,14 @@
 import numpy as np
 import pytest
 
-from frisk_tick import blocks, spice
+from frisk_tick import blocks, measure, spice
 
 
 def test_swing_admittance_gives_back_the_swing():
     omega = blocks.OMEGA
     y = np.array([[1j * omega * 3.9e-12, -1j * omega * 0.14e-12],
                   [300e-9 - 1j * omega * 0.14e-12, 5e-9 + 1j * omega * 3.0e-12]])
-    swing = blocks.Swing(0.16, 0.17, 110e-9 - 2e-9j, 0.16 * (1.2 - 0.1j))
+    swing = blocks.Swing(32, 0.16, 0.17, 110e-9 - 2e-9j, 0.16 * (1.2 - 0.1j), 0.0, 0.4, 0.35)
     changed = blocks.swing_admittance(y, swing)
     currents = changed @ np.array([-1j * swing.amplitude, swing.out])
     assert currents[0] == pytest.approx(swing.into_in, rel=1e-12)
@@ -37,3 +37,99 @@ def test_header_context_restores(monkeypatch):
     with blocks.header("/b/header.spice"):
         assert spice.os.environ["SIGNOFF_HEADER"] == "/b/header.spice"
     assert spice.os.environ["SIGNOFF_HEADER"] == "/a/header.spice"
+
+
+def emulation_table(held=1e-10, current=1e-7, swing=0.15, supply=0.45):
+    """Waveforms of an emulation: the current into XIN a cosine, the hold's current
+    `held` with a ripple, XOUT a sine about 0.2 V with a dip before the measured cycles,
+    VS with a ripple."""
+    time = np.linspace(0, blocks.EMULATION_CYCLES * blocks.PERIOD, 20001)
+    phase = blocks.OMEGA * time
+    xout = 0.2 + swing * np.sin(phase)
+    xout[time < blocks.EMULATION_FROM * blocks.PERIOD] -= 0.1
+    return {"time": time, "i(vsense)": -current * np.cos(phase),
+            "i(vhold)": held + 1e-9 * np.sin(phase), "v(xout)": xout,
+            "v(xdut.xcore.vs)": supply + 0.01 * np.sin(2 * phase)}
+
+
+def test_emulation_figures_of_known_waveforms():
+    result = blocks.emulated(emulation_table(), 0.19)
+    assert result.level == 0.19
+    assert result.held == pytest.approx(1e-10, abs=1e-13)
+    assert result.into_in == pytest.approx(1e-7, rel=1e-4)
+    assert result.out == pytest.approx(-0.15j, rel=1e-4)
+    assert result.out_low == pytest.approx(0.05, abs=1e-5)
+    assert result.out_high == pytest.approx(0.35, abs=1e-5)
+    assert result.vs == pytest.approx(0.45, abs=1e-5)
+    swapped = blocks.emulated(emulation_table(held=-1e-10, current=-1e-7, swing=-0.15), 0.21)
+    assert swapped.held == pytest.approx(-1e-10, abs=1e-13)
+    assert swapped.into_in == pytest.approx(-1e-7, rel=1e-4)
+    assert swapped.out == pytest.approx(0.15j, rel=1e-4)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.xcore.vs)", "i(vsense)", "i(vhold)"])
+def test_emulation_without_a_waveform_fails(vector):
+    table = emulation_table()
+    del table[vector]
+    with pytest.raises(measure.MeasurementError):
+        blocks.emulated(table, 0.2)
+
+
+def test_emulation_with_a_garbled_waveform_fails():
+    table = emulation_table()
+    table["v(xout)"][-5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        blocks.emulated(table, 0.2)
+
+
+@pytest.mark.parametrize("code, off", [(0, 6), (32, 5), (63, 0), (5, 4)])
+def test_emulation_deck_at_a_code(tmp_path, monkeypatch, code, off):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return {}
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path: emulation_table())
+    blocks.emulate(tmp_path, "emulate", 0.6, 1.8, code, 0.15, 0.19, 0.5, lambda swing: 0.1)
+    lines = decks[0].splitlines()
+    plates = [line for line in lines if ".xbank_" in line]
+    assert len(plates) == 2 * off
+    assert all(f"plate{bit})" not in line for line in plates for bit in range(6)
+               if (code >> bit) & 1)
+    assert any(f"trim_driver code={code} " in line for line in lines)
+    assert any(line.startswith("save ") and "v(xdut.xcore.vs)" in line for line in lines)
+    with pytest.raises(ValueError):
+        blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 64, 0.15, 0.19, 0.5, lambda swing: 0.1)
+
+
+def held_emulation(balance):
+    """An emulation whose hold current falls through zero at `balance` volts."""
+    def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        return blocks.Emulated(level, -2e-7 * (level - balance), 1e-7 * level, -1j * level,
+                               level - 0.15, level + 0.15, 0.3 + level)
+    return emulate
+
+
+@pytest.mark.parametrize("guess", [0.18, 0.23])
+def test_balanced_swing_interpolates_every_figure(monkeypatch, guess):
+    monkeypatch.setattr(blocks, "emulate", held_emulation(0.2))
+    swing = blocks.balanced_swing(".", 0.6, 1.8, 0, 0.15, guess, 0.5, None)
+    assert swing.code == 0
+    assert swing.level == pytest.approx(0.2, abs=1e-9)
+    assert swing.into_in == pytest.approx(2e-8, rel=1e-6)
+    assert swing.out == pytest.approx(-0.2j, rel=1e-6)
+    assert list(swing.extremes) == pytest.approx([0.05, 0.35, 0.5], abs=1e-9)
+
+
+def test_balanced_swing_with_a_flat_current_fails(monkeypatch):
+    def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        return blocks.Emulated(level, 1e-9, 0j, 0j, 0.0, 0.3, 0.5)
+
+    monkeypatch.setattr(blocks, "emulate", emulate)
+    with pytest.raises(measure.MeasurementError):
+        blocks.balanced_swing(".", 0.6, 1.8, 0, 0.15, 0.2, 0.5, None)
