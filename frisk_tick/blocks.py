@@ -22,8 +22,12 @@ AMPLITUDE_FACTORS = (0.9, 1.05)
 HOLD_INDUCTANCE = 1e4
 LEVEL_STEP = 5e-3
 LEVEL_REACH = 0.05
+LEVEL_BRACKET = 10e-3
+LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
+EMULATION_TRIES = 3
+LEVEL_NUDGE = 0.5e-3
 
 
 @contextmanager
@@ -101,6 +105,22 @@ def rail_admittance(folder, vlogic, rail):
 
 
 def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+    """emulate_once, tried again with the level LEVEL_NUDGE higher where the operating point
+    falls back to a transient one, which newton does at some levels (tt/0 C); the figures
+    carry the level that was run."""
+    for attempt in range(EMULATION_TRIES):
+        try:
+            return emulate_once(folder, name, vdd, vlogic, code, amplitude, level, supply,
+                                plate_level)
+        except spice.SimulationError as error:
+            if "transient op" not in str(error).lower() or attempt == EMULATION_TRIES - 1:
+                raise
+            level += LEVEL_NUDGE
+            print(f"note: {name} fell back to a transient operating point; run again "
+                  f"{LEVEL_NUDGE * 1e3:g} mV higher")
+
+
+def emulate_once(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
     """The macro at the code with XIN forced by a sine about `level` and the current that the
     source gives XIN taken out of XOUT, as a two-terminal crystal would carry it. XOUT finds
     its own swing, and an inductor holds its mean at the level and carries the mean current
@@ -183,26 +203,32 @@ class Swing:
 def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_level):
     """The emulated swing at the level where XOUT's hold carries no mean current, as in the
     oscillator, whose pseudo-resistor holds the pins' means together: runs at `guess` and
-    LEVEL_STEP above it, then at the secant's level, and the figures interpolated between
-    the two runs nearest the balance."""
+    LEVEL_STEP above it, then at the secant's level of the two runs nearest the balance, or
+    within the narrowest bracket once one is found, until the bracket is LEVEL_BRACKET wide
+    or LEVEL_RUNS have run. The mean current bends with the level, so one secant can land
+    on the same side. The figures are interpolated between the bracketing runs, or, with
+    no bracket, between the two runs nearest the balance within half their spacing."""
     runs = []
     level = guess
-    for number in range(3):
+    for number in range(LEVEL_RUNS):
         runs.append(emulate(folder, f"emulate_code{code}_{amplitude * 1e3:.0f}_{number}", vdd,
                             vlogic, code, amplitude, level, supply, plate_level))
         if len(runs) == 1:
             level = guess + LEVEL_STEP
             continue
-        first, second = runs[-2], runs[-1]
+        first, second = nearest_balance(runs)
+        if first.held == 0 or (first.held * second.held < 0
+                               and abs(second.level - first.level) <= LEVEL_BRACKET):
+            break
         if first.held == second.held:
             raise measure.MeasurementError("XOUT's mean current does not follow the level")
         slope = (second.held - first.held) / (second.level - first.level)
         level = float(np.clip(second.level - second.held / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
-    first, second = sorted(runs, key=lambda run: abs(run.held))[:2]
-    if first.held == second.held:
+    first, second = nearest_balance(runs)
+    if first.held == second.held != 0:
         raise measure.MeasurementError("XOUT's mean current does not follow the level")
-    weight = -first.held / (second.held - first.held)
+    weight = 0.0 if first.held == 0 else -first.held / (second.held - first.held)
     if not -0.5 <= weight <= 1.5:
         raise measure.MeasurementError(f"no balanced level near {guess:.3f} V at "
                                        f"{amplitude * 1e3:.0f} mV, code {code}")
@@ -212,6 +238,19 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
 
     return Swing(code, amplitude, *(between(name) for name in
                                     ("level", "into_in", "out", "out_low", "out_high", "vs")))
+
+
+def nearest_balance(runs):
+    """A run at the balance itself first, else the narrowest pair of runs whose hold
+    currents bracket zero, or, with none, the two runs of least hold current."""
+    exact = [run for run in runs if run.held == 0]
+    if exact:
+        return exact[0], next(run for run in runs if run is not exact[0])
+    pairs = [(a, b) for k, a in enumerate(runs) for b in runs[k + 1:] if a.held * b.held <= 0]
+    if pairs:
+        return min(pairs, key=lambda pair: abs(pair[1].level - pair[0].level))
+    first, second = sorted(runs, key=lambda run: abs(run.held))[:2]
+    return first, second
 
 
 def swing_admittance(y, swing):

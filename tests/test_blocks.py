@@ -107,6 +107,28 @@ def test_emulation_deck_at_a_code(tmp_path, monkeypatch, code, off):
         blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 64, 0.15, 0.19, 0.5, lambda swing: 0.1)
 
 
+@pytest.mark.parametrize("message, runs", [("Note: Transient op started", 2),
+                                            ("timestep too small", 1)])
+def test_emulation_retries_only_a_transient_operating_point(tmp_path, monkeypatch, message,
+                                                             runs):
+    levels = []
+
+    def once(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        levels.append(level)
+        if len(levels) == 1:
+            raise blocks.spice.SimulationError(f"{name}: {message}")
+        return blocks.Emulated(level, 0.0, 0j, 0j, 0.0, 0.3, 0.5)
+
+    monkeypatch.setattr(blocks, "emulate_once", once)
+    if runs == 1:
+        with pytest.raises(blocks.spice.SimulationError):
+            blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, None)
+    else:
+        result = blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, None)
+        assert result.level == pytest.approx(0.19 + blocks.LEVEL_NUDGE)
+    assert len(levels) == runs
+
+
 def held_emulation(balance):
     """An emulation whose hold current falls through zero at `balance` volts."""
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
@@ -124,6 +146,20 @@ def test_balanced_swing_interpolates_every_figure(monkeypatch, guess):
     assert swing.into_in == pytest.approx(2e-8, rel=1e-6)
     assert swing.out == pytest.approx(-0.2j, rel=1e-6)
     assert list(swing.extremes) == pytest.approx([0.05, 0.35, 0.5], abs=1e-9)
+
+
+def test_balanced_swing_brackets_a_bending_current(monkeypatch):
+    levels = []
+
+    def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        levels.append(level)
+        held = -2e-7 * (np.exp(30 * (level - 0.2)) - 1)
+        return blocks.Emulated(level, held, 0j, 0j, level - 0.15, level + 0.15, 0.4)
+
+    monkeypatch.setattr(blocks, "emulate", emulate)
+    swing = blocks.balanced_swing(".", 0.6, 1.8, 32, 0.15, 0.16, 0.5, None)
+    assert swing.level == pytest.approx(0.2, abs=2e-3)
+    assert len(levels) <= blocks.LEVEL_RUNS
 
 
 def test_balanced_swing_with_a_flat_current_fails(monkeypatch):
