@@ -23,6 +23,8 @@ HOLD_INDUCTANCE = 1e4
 LEVEL_STEP = 5e-3
 LEVEL_REACH = 0.05
 LEVEL_BRACKET = 10e-3
+# about 0.01 mV of level at the hold's usual 100-250 pA per mV
+HELD_TOLERANCE = 1e-12
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
@@ -204,10 +206,11 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
     """The emulated swing at the level where XOUT's hold carries no mean current, as in the
     oscillator, whose pseudo-resistor holds the pins' means together: runs at `guess` and
     LEVEL_STEP above it, then at the secant's level of the two runs nearest the balance, or
-    within the narrowest bracket once one is found, until the bracket is LEVEL_BRACKET wide
-    or LEVEL_RUNS have run. The mean current bends with the level, so one secant can land
-    on the same side. The figures are interpolated between the bracketing runs, or, with
-    no bracket, between the two runs nearest the balance within half their spacing."""
+    within the narrowest bracket once one is found, until a run holds less than
+    HELD_TOLERANCE, the bracket is LEVEL_BRACKET wide or LEVEL_RUNS have run. The mean
+    current bends with the level, so one secant can land on the same side. The figures are
+    that run's, or interpolated between the bracketing runs, or, with neither, between the
+    two runs nearest the balance within half their spacing."""
     runs = []
     level = guess
     for number in range(LEVEL_RUNS):
@@ -217,18 +220,21 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
             level = guess + LEVEL_STEP
             continue
         first, second = nearest_balance(runs)
-        if first.held == 0 or (first.held * second.held < 0
-                               and abs(second.level - first.level) <= LEVEL_BRACKET):
+        if abs(first.held) <= HELD_TOLERANCE or (
+                first.held * second.held < 0 and abs(second.level - first.level) <= LEVEL_BRACKET):
             break
         if first.held == second.held:
             raise measure.MeasurementError("XOUT's mean current does not follow the level")
         slope = (second.held - first.held) / (second.level - first.level)
-        level = float(np.clip(second.level - second.held / slope, guess - LEVEL_REACH,
+        level = float(np.clip(first.level - first.held / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
     first, second = nearest_balance(runs)
-    if first.held == second.held != 0:
+    if abs(first.held) <= HELD_TOLERANCE:
+        weight = 0.0
+    elif first.held == second.held:
         raise measure.MeasurementError("XOUT's mean current does not follow the level")
-    weight = 0.0 if first.held == 0 else -first.held / (second.held - first.held)
+    else:
+        weight = -first.held / (second.held - first.held)
     if not -0.5 <= weight <= 1.5:
         raise measure.MeasurementError(f"no balanced level near {guess:.3f} V at "
                                        f"{amplitude * 1e3:.0f} mV, code {code}")
@@ -241,16 +247,14 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
 
 
 def nearest_balance(runs):
-    """A run at the balance itself first, else the narrowest pair of runs whose hold
-    currents bracket zero, or, with none, the two runs of least hold current."""
-    exact = [run for run in runs if run.held == 0]
-    if exact:
-        return exact[0], next(run for run in runs if run is not exact[0])
+    """Two runs about the balance, the one of less hold current first: the narrowest pair
+    whose hold currents bracket zero, or, with none, the two of least hold current."""
     pairs = [(a, b) for k, a in enumerate(runs) for b in runs[k + 1:] if a.held * b.held <= 0]
     if pairs:
-        return min(pairs, key=lambda pair: abs(pair[1].level - pair[0].level))
-    first, second = sorted(runs, key=lambda run: abs(run.held))[:2]
-    return first, second
+        pair = min(pairs, key=lambda pair: abs(pair[1].level - pair[0].level))
+    else:
+        pair = sorted(runs, key=lambda run: abs(run.held))[:2]
+    return tuple(sorted(pair, key=lambda run: abs(run.held)))
 
 
 def swing_admittance(y, swing):

@@ -162,6 +162,20 @@ def test_balanced_swing_brackets_a_bending_current(monkeypatch):
     assert len(levels) <= blocks.LEVEL_RUNS
 
 
+def test_balanced_swing_stops_at_a_run_on_the_balance(monkeypatch):
+    levels = []
+
+    def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        levels.append(level)
+        return held_emulation(0.2)(folder, name, vdd, vlogic, code, amplitude, level, supply,
+                                   plate_level)
+
+    monkeypatch.setattr(blocks, "emulate", emulate)
+    swing = blocks.balanced_swing(".", 0.6, 1.8, 32, 0.15, 0.17, 0.5, None)
+    assert len(levels) == 3
+    assert swing.level == pytest.approx(0.2, abs=1e-9)
+
+
 def test_balanced_swing_with_a_flat_current_fails(monkeypatch):
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
         return blocks.Emulated(level, 1e-9, 0j, 0j, 0.0, 0.3, 0.5)
