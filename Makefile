@@ -114,5 +114,10 @@ window-later: extracted
 	$(SIM) benches/runs/windows.toml envelope --corner tt_025C --at temp=25 -j 1 \
 	  --out $(RUNS)/envelope
 
+# the loop's envelope released 20 % below and above its steady amplitude turns toward it
+envelope-turn: extracted
+	$(SIM) benches/runs/windows.toml turning --corner tt_025C,ss_000C,ff_070C -j 3 \
+	  --out $(RUNS)/turning
+
 clean:
 	rm -rf build

@@ -23,8 +23,9 @@ HOLD_INDUCTANCE = 1e4
 LEVEL_STEP = 5e-3
 LEVEL_REACH = 0.05
 LEVEL_BRACKET = 10e-3
-# about 0.01 mV of level at the hold's usual 100-250 pA per mV
-HELD_TOLERANCE = 1e-12
+# the hold's ring leaves about 10 pA on its mean; 100-250 pA is a mV of level
+HELD_TOLERANCE = 20e-12
+HELD_LIMIT = 100e-12
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
@@ -209,8 +210,9 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
     within the narrowest bracket once one is found, until a run holds less than
     HELD_TOLERANCE, the bracket is LEVEL_BRACKET wide or LEVEL_RUNS have run. The mean
     current bends with the level, so one secant can land on the same side. The figures are
-    that run's, or interpolated between the bracketing runs, or, with neither, between the
-    two runs nearest the balance within half their spacing."""
+    that run's, or interpolated between the bracketing runs, or, with no bracket, the
+    nearest run's if it holds less than HELD_LIMIT, else extrapolated from the two nearest
+    runs by at most half their spacing."""
     runs = []
     level = guess
     for number in range(LEVEL_RUNS):
@@ -229,7 +231,8 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
         level = float(np.clip(first.level - first.held / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
     first, second = nearest_balance(runs)
-    if abs(first.held) <= HELD_TOLERANCE:
+    if abs(first.held) <= HELD_TOLERANCE or (first.held * second.held > 0
+                                             and abs(first.held) <= HELD_LIMIT):
         weight = 0.0
     elif first.held == second.held:
         raise measure.MeasurementError("XOUT's mean current does not follow the level")

@@ -176,6 +176,18 @@ def test_balanced_swing_stops_at_a_run_on_the_balance(monkeypatch):
     assert swing.level == pytest.approx(0.2, abs=1e-9)
 
 
+def test_balanced_swing_takes_a_near_run_when_the_ring_hides_the_sign(monkeypatch):
+    helds = iter([-486e-12, -805e-12, -77e-12, -30e-12, -45e-12])
+
+    def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
+        return blocks.Emulated(level, next(helds), 0j, 0j, level - 0.1, level + 0.1, 0.23)
+
+    monkeypatch.setattr(blocks, "emulate", emulate)
+    swing = blocks.balanced_swing(".", 0.6, 1.8, 0, 0.083, 0.129, 0.23, None)
+    assert swing.out_low == pytest.approx(swing.level - 0.1)
+    assert swing.level < 0.129
+
+
 def test_balanced_swing_with_a_flat_current_fails(monkeypatch):
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
         return blocks.Emulated(level, 1e-9, 0j, 0j, 0.0, 0.3, 0.5)
