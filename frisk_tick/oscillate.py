@@ -56,9 +56,10 @@ def macro(code, vlogic):
 
 
 def small_signal(folder, vdd, vlogic, code=32):
-    """Pin admittances and bias of the whole macro at the code."""
+    """Pin admittances, bias and the detector's share of XIN of the whole macro at the
+    code."""
     y, values = small_signal_state(folder, vdd, vlogic, code)
-    return y, values["vin_op"]
+    return y, values["vin_op"], values["coupling"]
 
 
 def small_signal_state(folder, vdd, vlogic, code=32):
@@ -92,7 +93,22 @@ def small_signal_state(folder, vdd, vlogic, code=32):
     return y, values
 
 
-def block_pass(folder, vdd, vlogic, centers, ratio):
+def block_coupling(folder, vdd, vlogic):
+    """The share of XIN's swing on the detector gate of the schematic loop alone, biased by
+    its mirror as in the block runs."""
+    deck = preamble("detector share of xin", vdd, vlogic, "spice/frisk_mirror.spice",
+                    "spice/frisk_agc.spice") + [
+        "xref iref 0 reference", "xmirror vddo iref vs vddo vddo 0 ilr frisk_mirror",
+        "vs vs 0 dc 0.3", "vin xin 0 dc 0.2 ac 1", "xagc vs xin ilr vddo 0 det frisk_agc",
+        ".control", "set num_threads=1", "op", f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
+        "let block_coupling = real(v(det)/v(xin))", "print block_coupling", ".endc", ".end"]
+    share = spice.run("\n".join(deck) + "\n", folder, "coupling")["block_coupling"]
+    if not 0.5 < share <= 1.0:
+        raise measure.MeasurementError(f"the schematic detector takes {share:.3f} of XIN")
+    return share
+
+
+def block_pass(folder, vdd, vlogic, centers, ratio, detector_drive):
     """Runs of the amplifier and its mirror, driven by antiphase sines about each
     amplitude's centre and 10 mV either side; returns, for each amplitude, the mean and
     in-phase output current and VS at the three levels. The comparator's gates add only
@@ -101,7 +117,10 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
     The amplitude loop takes its share of the feed as it would in the macro, its hold
     released; the mirror's unused outputs sit on VDDO, so no node of the copies floats.
     Newton stalls at ss/0 C on seven or more copies of the loop's nearly floating gate, so
-    each amplitude has its own run of three copies.
+    each amplitude has its own run of three copies. The loop's input takes XIN's sine times
+    `detector_drive`, so that its gate sees the macro's share of the swing: the drawn
+    gate's wiring takes more of it than the schematic's, and the feed, and with it VS,
+    follows that share.
     The drawn core holds no amplifier alone, so these are the schematic's amplifier, loop
     and mirror."""
     stop = BLOCK_CYCLES * PERIOD
@@ -114,8 +133,10 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
             lines += [f"xref{j} iref{j} 0 reference",
                       f"xmirror{j} vddo iref{j} vs{j} vddo vddo 0 ilr{j} frisk_mirror",
                       f"xamp{j} iref{j} vs{j} in{j} out{j} 0 frisk_amp",
-                      f"xagc{j} vs{j} in{j} ilr{j} vddo 0 det{j} frisk_agc",
+                      f"xagc{j} vs{j} sense{j} ilr{j} vddo 0 det{j} frisk_agc",
                       f"vin{j} in{j} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
+                      f"vsense{j} sense{j} 0 sin({center + offset} "
+                      f"{amplitude * detector_drive} {network.F_TARGET})",
                       f"vout{j} out{j} 0 sin({center + offset} {-amplitude * ratio} "
                       f"{network.F_TARGET})"]
         saved = " ".join(f"i(vout{j}) v(vs{j})" for j in range(len(OFFSETS)))
@@ -135,13 +156,15 @@ def block_pass(folder, vdd, vlogic, centers, ratio):
     return result
 
 
-def block_run(folder, vdd, vlogic, center, ratio):
+def block_run(folder, vdd, vlogic, center, ratio, coupling):
     """For each amplitude, the common DC level of XIN and XOUT at which the output
     draws no mean current, with the in-phase output current and VS there. The
-    symmetric pseudo-resistor carries no mean current at a common level."""
+    symmetric pseudo-resistor carries no mean current at a common level. `coupling` is
+    the macro's share of XIN on the detector gate."""
+    drive = coupling / block_coupling(folder, vdd, vlogic)
     centers = [center] * len(AMPLITUDES)
     for _ in range(PASSES):
-        passes = block_pass(folder, vdd, vlogic, centers, ratio)
+        passes = block_pass(folder, vdd, vlogic, centers, ratio, drive)
         moved = []
         for i, rows in enumerate(passes):
             slope, intercept = np.polyfit(centers[i] + np.array(OFFSETS), rows[:, 0], 1)
@@ -376,7 +399,7 @@ def release_point(folder, vdd, vlogic, step=STEP):
     vin_op, loop = values["vin_op"], (values["det_op"], values["coupling"])
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
     print(f"detector_coupling = {loop[1]:.4g}")
-    states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
+    states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)), loop[1])
     amplitude, level, supply = steady_state(y, states)
     print(f"describing_amplitude_mv = {amplitude * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
