@@ -14,6 +14,7 @@ PROBE_CYCLES = 12
 GROWTH_CYCLES = 24
 GROWTH_FROM = 8
 AMPLITUDE_STEP = 1.2
+GROWTH_TRIES = 3
 SPLIT_DRIFT_LIMIT = 0.5e-3
 SWING_DRIFT_LIMIT = 0.01
 # trapezoidal phase error (omega h)^2/12 is 0.37 ppm here
@@ -297,31 +298,50 @@ def probe(folder, name, vdd, vlogic, start, cycles, step):
                     "v(xin) v(xout)", PROBE_OPTIONS)
 
 
-def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop, step=STEP):
+def zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step=STEP):
     """Amplitude at which the envelope neither grows nor shrinks, from the growth rates of
-    two short runs released at the describing-function amplitude and AMPLITUDE_STEP above.
+    short runs released at the describing-function amplitude and AMPLITUDE_STEP above, each
+    at the block runs' level and VS for its amplitude. Where both grow or both shrink, runs
+    go on by AMPLITUDE_STEP beyond them, GROWTH_TRIES at most, until two bracket zero
+    growth: with the loop, the growth flattens where the detector takes the whole feed.
     The envelope settles over thousands of cycles, so a window started at the
     describing-function amplitude would still be growing."""
-    rates = []
-    for k, trial in enumerate((amplitude, amplitude * AMPLITUDE_STEP)):
+    states = np.asarray(states)
+    trials, rates = [], []
+
+    def grow(trial):
+        level = float(np.interp(trial, states[:, 0], states[:, 1]))
+        supply = float(np.interp(trial, states[:, 0], states[:, 3]))
         xout = level + abs(network.pin_ratio(y)) * trial
         start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level,
                             loop)
-        table = probe(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES, step)
+        table = probe(folder, f"growth{len(trials)}", vdd, vlogic, start, GROWTH_CYCLES, step)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
         edges = edges[edges >= GROWTH_FROM * PERIOD]
         _, swings = measure.per_cycle(time, table["v(xin)"], edges)
+        print(f"probe{len(trials)}_growth_pct = {measure.growth(swings) * CYCLES * 100:.4g}")
+        trials.append(trial)
         rates.append(measure.growth(swings))
-        print(f"probe{k}_growth_pct = {rates[-1] * CYCLES * 100:.4g}")
-    (low, high), (rate_low, rate_high) = (amplitude, amplitude * AMPLITUDE_STEP), rates
+
+    grow(amplitude)
+    grow(amplitude * AMPLITUDE_STEP)
+    for _ in range(GROWTH_TRIES):
+        if min(rates) < 0 < max(rates):
+            break
+        grow(min(trials) / AMPLITUDE_STEP if max(rates) < 0 else max(trials) * AMPLITUDE_STEP)
+    order = np.argsort(trials)
+    trials, rates = np.array(trials)[order], np.array(rates)[order]
+    signs = np.nonzero(np.diff(np.sign(rates)) < 0)[0]
+    k = signs[0] if len(signs) else (0 if rates[0] < 0 else len(trials) - 2)
+    (low, high), (rate_low, rate_high) = trials[k:k + 2], rates[k:k + 2]
     if rate_low == rate_high:
         raise measure.MeasurementError("the two probes grow alike, so no zero-growth amplitude")
     zero = low - rate_low * (high - low) / (rate_high - rate_low)
     if not 0.5 * low <= zero <= 2 * high:
         raise measure.MeasurementError(f"zero-growth amplitude {zero * 1e3:.1f} mV lies far "
                                        f"outside the probes ({low * 1e3:.1f}, {high * 1e3:.1f} mV)")
-    return zero
+    return float(zero)
 
 
 def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
@@ -403,9 +423,10 @@ def release_point(folder, vdd, vlogic, step=STEP):
     amplitude, level, supply = steady_state(y, states)
     print(f"describing_amplitude_mv = {amplitude * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
-    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
-                            step)
+    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step)
     print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
+    level = float(np.interp(amplitude, np.asarray(states)[:, 0], np.asarray(states)[:, 1]))
+    supply = float(np.interp(amplitude, np.asarray(states)[:, 0], np.asarray(states)[:, 3]))
     return y, amplitude, level, supply, plate_level, loop
 
 
