@@ -238,8 +238,8 @@ foreach n $lanes { set lx($n) [expr {$spine + 0.8 * [lsearch $lanes $n]}] }
 set right [expr {$lx(CMP) + 1.2}]
 
 # amplifier
-set an_w 15 ;# nmos finger width, mn0 and mn1
-set an_l 1
+set an_w 11 ;# nmos finger width, mn0 and mn1
+set an_l 0.5
 set mn0_nf 18
 set mn1_nf 6
 set ap_w 10 ;# pmos finger width, mp0 and mp1
@@ -441,7 +441,8 @@ proc units {seq source roles flav w l space} {
         dev $flav $w $l $st $gt $space
     }
 }
-set ln_y [expr {$amp_top + 2.5}]
+# high enough that its tracks clear the comparator's at the spine
+set ln_y [expr {$amp_top + 6.5}]
 # det's track beside vss only
 newrow LN n 2.0 $ln_y $loop_w {VS ILR VSS DET}
 rowset autotap VSS
