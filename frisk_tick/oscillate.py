@@ -28,7 +28,8 @@ PROBE_OPTIONS = "abstol=1e-15 reltol=1e-4"
 RELEASE_ITERATIONS = 2000
 RELEASE_TRIES = 3
 RELEASE_NUDGE = 0.5e-3
-AMPLITUDES = [0.005, 0.04, 0.08, 0.12, 0.16, 0.2, 0.24]
+# dense where the loop sets the swing: its feed falls steeply between 60 and 120 mV
+AMPLITUDES = [0.005, 0.04, 0.06, 0.07, 0.08, 0.09, 0.1, 0.11, 0.13, 0.17]
 PASSES = 3
 # vs settles on its decoupling over about 15 periods once the loop has set the feed
 BLOCK_CYCLES = 40

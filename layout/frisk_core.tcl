@@ -454,8 +454,8 @@ tap VSS
 set lp_y [expr {[rowget top LN] + 3.0}]
 newrow LP p 2.0 $lp_y 1 {IPR ILR X DET}
 foreach {net devs} {
-    DET {{plvt 0.42 4 {DET X} {X}}}
-    ILR {{plvt 1 0.5 {DET ILR} {IPR}} {plvt 0.42 4 {ILR X} {X}}}
+    DET {{plvt 0.42 0.5 {DET X} {X}}}
+    ILR {{plvt 1 0.5 {DET ILR} {IPR}} {plvt 0.42 0.5 {ILR X} {X}}}
 } {
     set w0 [cursor]
     tap $net
