@@ -294,9 +294,19 @@ def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plat
 
 
 def probe(folder, name, vdd, vlogic, start, cycles, step):
-    """A short release at the probes' coarser step and looser tolerances."""
-    return released(folder, name, vdd, vlogic, start, cycles * PERIOD, step * PROBE_STRIDE,
-                    "v(xin) v(xout)", PROBE_OPTIONS)
+    """A short release at the probes' coarser step and looser tolerances. Newton fails at
+    some release levels, as in the window, so such a release goes again with XIN
+    RELEASE_NUDGE higher. Returns the waveforms and the start that ran."""
+    for attempt in range(RELEASE_TRIES):
+        try:
+            return released(folder, name, vdd, vlogic, start, cycles * PERIOD,
+                            step * PROBE_STRIDE, "v(xin) v(xout)", PROBE_OPTIONS), start
+        except spice.SimulationError as error:
+            if "transient op" not in str(error).lower() or attempt == RELEASE_TRIES - 1:
+                raise
+            start = dict(start, xin=start["xin"] + RELEASE_NUDGE)
+            print(f"note: {name}'s operating point not found, XIN released "
+                  f"{RELEASE_NUDGE * 1e3:g} mV higher")
 
 
 def zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step=STEP):
@@ -316,7 +326,8 @@ def zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, st
         xout = level + abs(network.pin_ratio(y)) * trial
         start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level,
                             loop)
-        table = probe(folder, f"growth{len(trials)}", vdd, vlogic, start, GROWTH_CYCLES, step)
+        table, _ = probe(folder, f"growth{len(trials)}", vdd, vlogic, start, GROWTH_CYCLES,
+                         step)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
         edges = edges[edges >= GROWTH_FROM * PERIOD]
@@ -359,8 +370,8 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
         xin = level - amplitude + shift
         start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level,
                             loop)
-        table = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
-        probes.append((xin, *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
+        table, ran = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
+        probes.append((ran["xin"], *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
     (x0, in0, out0), (x1, in1, out1) = probes
     slope = ((in1 - out1) - (in0 - out0)) / (x1 - x0)
     if slope <= 0:

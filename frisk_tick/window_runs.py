@@ -72,7 +72,8 @@ def turning(folder, vdd, vlogic):
         where = Path(folder) / name
         start = oscillate.settled_start(where, vdd, vlogic, y, amplitude * factor, level, supply,
                                         plate_level, loop)
-        table = oscillate.probe(where, "turn", vdd, vlogic, start, TURN_CYCLES, oscillate.STEP)
+        table, _ = oscillate.probe(where, "turn", vdd, vlogic, start, TURN_CYCLES,
+                                   oscillate.STEP)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
         edges = edges[edges >= TURN_FROM * oscillate.PERIOD]
