@@ -293,20 +293,27 @@ def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plat
             "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
 
 
-def probe(folder, name, vdd, vlogic, start, cycles, step):
-    """A short release at the probes' coarser step and looser tolerances. Newton fails at
-    some release levels, as in the window, so such a release goes again with XIN
-    RELEASE_NUDGE higher. Returns the waveforms and the start that ran."""
+def nudged(run, start, name):
+    """run(start), again with XIN RELEASE_NUDGE higher while its operating point falls back to
+    a transient one, RELEASE_TRIES in all: newton fails at some release levels under the
+    tight tolerances. Returns the result and the start that ran."""
     for attempt in range(RELEASE_TRIES):
         try:
-            return released(folder, name, vdd, vlogic, start, cycles * PERIOD,
-                            step * PROBE_STRIDE, "v(xin) v(xout)", PROBE_OPTIONS), start
+            return run(start), start
         except spice.SimulationError as error:
             if "transient op" not in str(error).lower() or attempt == RELEASE_TRIES - 1:
                 raise
             start = dict(start, xin=start["xin"] + RELEASE_NUDGE)
             print(f"note: {name}'s operating point not found, XIN released "
                   f"{RELEASE_NUDGE * 1e3:g} mV higher")
+
+
+def probe(folder, name, vdd, vlogic, start, cycles, step):
+    """A short release at the probes' coarser step and looser tolerances (nudged). Returns
+    the waveforms and the start that ran."""
+    return nudged(lambda ran: released(folder, name, vdd, vlogic, ran, cycles * PERIOD,
+                                       step * PROBE_STRIDE, "v(xin) v(xout)", PROBE_OPTIONS),
+                  start, name)
 
 
 def zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step=STEP):
@@ -389,17 +396,8 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600
     stop = (SETTLE_CYCLES + cycles + 2) * PERIOD
     trims = " ".join(f"i(v.xtrim.v{k})" for k in range(6))
     saved = f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}"
-    for attempt in range(RELEASE_TRIES):
-        try:
-            table = run_macro(folder, "oscillate", vdd, vlogic, start, stop, step, saved, timeout)
-            break
-        except spice.SimulationError as error:
-            if "transient op" not in str(error).lower() or attempt == RELEASE_TRIES - 1:
-                raise
-            # newton fails at some release levels under the window's tolerances
-            start = dict(start, xin=start["xin"] + RELEASE_NUDGE)
-            print(f"note: release operating point not found, XIN released "
-                  f"{RELEASE_NUDGE * 1e3:g} mV higher")
+    table, _ = nudged(lambda ran: run_macro(folder, "oscillate", vdd, vlogic, ran, stop, step,
+                                            saved, timeout), start, "the window")
     time = table["time"]
     frequency, duty, rises = measure.clock(time, table["v(clk)"], vlogic / 2, cycles)
     split, split_drift, _, _ = measure.window_stats(time, table["v(xin)"] - table["v(xout)"],
