@@ -29,8 +29,7 @@ HELD_LIMIT = 100e-12
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
-EMULATION_TRIES = 3
-LEVEL_NUDGE = 0.5e-3
+LEVEL_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
 
 
 @contextmanager
@@ -108,26 +107,31 @@ def rail_admittance(folder, vlogic, rail):
 
 
 def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
-    """emulate_once, tried again with the level LEVEL_NUDGE higher where the operating point
-    falls back to a transient one, which newton does at some levels (tt/0 C); the figures
-    carry the level that was run."""
-    for attempt in range(EMULATION_TRIES):
-        try:
-            return emulate_once(folder, name, vdd, vlogic, code, amplitude, level, supply,
-                                plate_level)
-        except spice.SimulationError as error:
-            if "transient op" not in str(error).lower() or attempt == EMULATION_TRIES - 1:
-                raise
-            level += LEVEL_NUDGE
-            print(f"note: {name} fell back to a transient operating point; run again "
-                  f"{LEVEL_NUDGE * 1e3:g} mV higher")
-
-
-def emulate_once(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
     """The macro at the code with XIN forced by a sine about `level` and the current that the
     source gives XIN taken out of XOUT, as a two-terminal crystal would carry it. XOUT finds
     its own swing, and an inductor holds its mean at the level and carries the mean current
-    that XOUT would otherwise take. Returns the figures over the measured cycles (Emulated)."""
+    that XOUT would otherwise take. Returns the figures over the measured cycles (Emulated).
+    A run of a few steps comes first; where its operating point falls back to a transient
+    one, as newton's does at scattered levels (tt/0 C), the level moves by each of
+    LEVEL_NUDGES in turn, and the figures carry the level that ran."""
+    for nudge in LEVEL_NUDGES:
+        deck = emulation_deck(f"{name}_opening", vdd, vlogic, code, amplitude, level + nudge,
+                              supply, plate_level, oscillate.OPENING_STEPS * EMULATION_STEP)
+        try:
+            spice.run(deck, folder, f"{name}_opening")
+        except spice.SimulationError as error:
+            if "transient op" not in str(error).lower() or nudge == LEVEL_NUDGES[-1]:
+                raise
+            print(f"note: {name}'s operating point not found {nudge * 1e3:+g} mV from its level")
+            continue
+        deck = emulation_deck(name, vdd, vlogic, code, amplitude, level + nudge, supply,
+                              plate_level, EMULATION_CYCLES * PERIOD)
+        spice.run(deck, folder, name)
+        return emulated(spice.read_table(Path(folder) / f"{name}.txt"), level + nudge)
+
+
+def emulation_deck(name, vdd, vlogic, code, amplitude, level, supply, plate_level, stop):
+    """The deck of one emulation (emulate) that runs to `stop`."""
     # the sine's envelope rises over the first cycle, so the start is a plain bias point
     ramp = f"min(time/{PERIOD}, 1)"
     lines = (oscillate.preamble("crystal current emulated", vdd, vlogic)
@@ -142,14 +146,12 @@ def emulate_once(folder, name, vdd, vlogic, code, amplitude, level, supply, plat
     off = [bit for bit, on in enumerate(model.code_bits(code)) if not on]
     for bank, swing in (("in", amplitude), ("out", OUT_SWING * amplitude)):
         lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={plate_level(swing)}" for bit in off]
-    stop = EMULATION_CYCLES * PERIOD
     saved = " ".join(EMULATION_VECTORS)
     lines += [".control", "set num_threads=1", f"save {saved}",
               f"tran {EMULATION_STEP} {stop} 0 {EMULATION_STEP}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"wrdata {name}.txt {saved}", ".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, name)
-    return emulated(spice.read_table(Path(folder) / f"{name}.txt"), level)
+    return "\n".join(lines) + "\n"
 
 
 @dataclass

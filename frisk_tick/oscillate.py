@@ -26,8 +26,8 @@ WINDOW_OPTIONS = "abstol=1e-15 reltol=1e-5"
 PROBE_STRIDE = 5
 PROBE_OPTIONS = "abstol=1e-15 reltol=1e-4"
 RELEASE_ITERATIONS = 2000
-RELEASE_TRIES = 3
-RELEASE_NUDGE = 0.5e-3
+RELEASE_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
+OPENING_STEPS = 20
 # dense where the loop sets the swing: its feed falls steeply between 60 and 120 mV
 AMPLITUDES = [0.005, 0.04, 0.06, 0.07, 0.08, 0.09, 0.1, 0.11, 0.13, 0.17]
 PASSES = 3
@@ -250,7 +250,11 @@ def run_macro(folder, name, vdd, vlogic, start, stop, step, saved, timeout=3600)
 
 
 def released(folder, name, vdd, vlogic, start, stop, step, saved, options, timeout=3600):
-    """run_macro with the given ngspice options."""
+    """run_macro with the given ngspice options. A run of OPENING_STEPS steps comes first,
+    so that an operating point that falls back to a transient one fails in seconds."""
+    if stop > OPENING_STEPS * step:
+        released(folder, f"{name}_opening", vdd, vlogic, start, OPENING_STEPS * step, step,
+                 saved, options, timeout)
     lines = preamble("oscillation at code 32", vdd, vlogic) + macro(32, vlogic) + [
         "rm xin m1 38.194k", "lm m1 m2 5048.571", f"vkick m2 m3 pwl(0 {-start['charge']} 1u 0)",
         "cm m3 xout 4.68f", "c3 xin xout 1.15p",
@@ -294,18 +298,18 @@ def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plat
 
 
 def nudged(run, start, name):
-    """run(start), again with XIN RELEASE_NUDGE higher while its operating point falls back to
-    a transient one, RELEASE_TRIES in all: newton fails at some release levels under the
-    tight tolerances. Returns the result and the start that ran."""
-    for attempt in range(RELEASE_TRIES):
+    """run(start), again with XIN moved by each of RELEASE_NUDGES in turn while its operating
+    point falls back to a transient one: newton fails at scattered release levels under the
+    tight tolerances, a mV apart at tt/0 C. Returns the result and the start that ran."""
+    for nudge in RELEASE_NUDGES:
+        moved = dict(start, xin=start["xin"] + nudge)
         try:
-            return run(start), start
+            return run(moved), moved
         except spice.SimulationError as error:
-            if "transient op" not in str(error).lower() or attempt == RELEASE_TRIES - 1:
+            if "transient op" not in str(error).lower() or nudge == RELEASE_NUDGES[-1]:
                 raise
-            start = dict(start, xin=start["xin"] + RELEASE_NUDGE)
-            print(f"note: {name}'s operating point not found, XIN released "
-                  f"{RELEASE_NUDGE * 1e3:g} mV higher")
+            print(f"note: {name}'s operating point not found at XIN "
+                  f"{nudge * 1e3:+g} mV from its release")
 
 
 def probe(folder, name, vdd, vlogic, start, cycles, step):

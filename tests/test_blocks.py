@@ -107,26 +107,32 @@ def test_emulation_deck_at_a_code(tmp_path, monkeypatch, code, off):
         blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 64, 0.15, 0.19, 0.5, lambda swing: 0.1)
 
 
-@pytest.mark.parametrize("message, runs", [("Note: Transient op started", 2),
+@pytest.mark.parametrize("message, runs", [("Note: Transient op started", 3),
                                             ("timestep too small", 1)])
-def test_emulation_retries_only_a_transient_operating_point(tmp_path, monkeypatch, message,
-                                                             runs):
-    levels = []
+def test_emulation_moves_its_level_only_on_a_transient_operating_point(tmp_path, monkeypatch,
+                                                                       message, runs):
+    names = []
 
-    def once(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
-        levels.append(level)
-        if len(levels) == 1:
+    def run(deck, folder, name):
+        names.append(name)
+        if len(names) == 1:
             raise blocks.spice.SimulationError(f"{name}: {message}")
-        return blocks.Emulated(level, 0.0, 0j, 0j, 0.0, 0.3, 0.5)
+        return {}
 
-    monkeypatch.setattr(blocks, "emulate_once", once)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("*\n")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "read_table", lambda path: emulation_table())
     if runs == 1:
         with pytest.raises(blocks.spice.SimulationError):
-            blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, None)
+            blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, lambda s: 0.1)
     else:
-        result = blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, None)
-        assert result.level == pytest.approx(0.19 + blocks.LEVEL_NUDGE)
-    assert len(levels) == runs
+        result = blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5,
+                                lambda s: 0.1)
+        assert result.level == pytest.approx(0.19 + blocks.LEVEL_NUDGES[1])
+        assert names == ["emulate_opening", "emulate_opening", "emulate"]
+    assert len(names) == runs
 
 
 def held_emulation(balance):

@@ -45,5 +45,5 @@ def test_probe_runs_again_higher_only_on_a_transient_operating_point(monkeypatch
             oscillate.probe(".", "probe0", 0.6, 1.8, {"xin": 0.1}, 12, oscillate.STEP)
     else:
         _, ran = oscillate.probe(".", "probe0", 0.6, 1.8, {"xin": 0.1}, 12, oscillate.STEP)
-        assert ran["xin"] == pytest.approx(0.1 + oscillate.RELEASE_NUDGE)
+        assert ran["xin"] == pytest.approx(0.1 + oscillate.RELEASE_NUDGES[1])
     assert len(starts) == runs
