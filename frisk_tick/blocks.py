@@ -21,7 +21,7 @@ AMPLITUDE_FACTORS = (0.9, 1.05)
 # xout's level is held through an inductor, 2 gohm at the clock
 HOLD_INDUCTANCE = 1e4
 LEVEL_STEP = 5e-3
-LEVEL_REACH = 0.05
+LEVEL_REACH = 0.08
 LEVEL_BRACKET = 10e-3
 # the hold's ring leaves about 10 pA on its mean; 100-250 pA is a mV of level
 HELD_TOLERANCE = 20e-12
@@ -232,6 +232,10 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
         slope = (second.held - first.held) / (second.level - first.level)
         level = float(np.clip(first.level - first.held / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
+        if first.held * second.held < 0:
+            # inside a bracket, clear of its ends, where a bending current would hold it
+            low, high = sorted((first.level, second.level))
+            level = float(np.clip(level, low + 0.2 * (high - low), high - 0.2 * (high - low)))
     first, second = nearest_balance(runs)
     if abs(first.held) <= HELD_TOLERANCE or (first.held * second.held > 0
                                              and abs(first.held) <= HELD_LIMIT):
@@ -240,6 +244,8 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
         raise measure.MeasurementError("XOUT's mean current does not follow the level")
     else:
         weight = -first.held / (second.held - first.held)
+        if first.held * second.held < 0 and len(runs) > 2:
+            weight = bent_weight(runs, first, second, weight)
     if not -0.5 <= weight <= 1.5:
         raise measure.MeasurementError(f"no balanced level near {guess:.3f} V at "
                                        f"{amplitude * 1e3:.0f} mV, code {code}")
@@ -249,6 +255,23 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
 
     return Swing(code, amplitude, *(between(name) for name in
                                     ("level", "into_in", "out", "out_low", "out_high", "vs")))
+
+
+def bent_weight(runs, first, second, weight):
+    """The balance's place between two bracketing runs from a parabola through them and the
+    run nearest them, as the hold current bends with the level; `weight` where the parabola
+    has no root between them."""
+    third = min((run for run in runs if run is not first and run is not second),
+                key=lambda run: min(abs(run.level - first.level), abs(run.level - second.level)))
+    levels = [run.level for run in (first, second, third)]
+    if len(set(levels)) < 3:
+        return weight
+    roots = np.roots(np.polyfit(levels, [run.held for run in (first, second, third)], 2))
+    low, high = sorted((first.level, second.level))
+    inside = [r.real for r in roots if abs(r.imag) < 1e-12 and low <= r.real <= high]
+    if not inside:
+        return weight
+    return (inside[0] - first.level) / (second.level - first.level)
 
 
 def nearest_balance(runs):
@@ -274,9 +297,16 @@ def swing_admittance(y, swing):
     return changed
 
 
-def swing_at(folder, vdd, vlogic, code, amplitude, guess, states, plate_level):
-    """The balanced swing at the code and an amplitude, its level search started from `guess`."""
+def swing_at(folder, vdd, vlogic, code, amplitude, near, states, plate_level):
+    """The balanced swing at the code and an amplitude, its level search started from the
+    level of the swing `near`, moved as the block runs' level moves between the two
+    amplitudes: with the loop taking the feed, the balance falls by up to 50 mV over 12 mV
+    of swing (tt/0 C). `near` may be a level at the describing-function amplitude, given
+    as (amplitude, level)."""
     states = np.asarray(states)
+    known, level = near if isinstance(near, tuple) else (near.amplitude, near.level)
+    guess = level + float(np.interp(amplitude, states[:, 0], states[:, 1])
+                          - np.interp(known, states[:, 0], states[:, 1]))
     supply = float(np.interp(amplitude, states[:, 0], states[:, 3]))
     return balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_level)
 
@@ -288,11 +318,11 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     states = np.asarray(states)
     describing = oscillate.steady_state(y, states)[0]
     found = []
-    guess = float(np.interp(describing, states[:, 0], states[:, 1]))
+    near = (describing, float(np.interp(describing, states[:, 0], states[:, 1])))
     for factor in AMPLITUDE_FACTORS:
-        found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, describing * factor, guess,
+        found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, describing * factor, near,
                               states, plate_level))
-        guess = found[-1].level
+        near = found[-1]
     (a0, m0), (a1, m1) = ((s.amplitude, crystal_margin(swing_admittance(y, s))) for s in found)
     if m1 == m0:
         raise measure.MeasurementError("the large-signal margin does not move with amplitude")
@@ -300,6 +330,6 @@ def swings(folder, vdd, vlogic, y, states, plate_level, crystal_margin):
     if not 0.5 * a0 <= steady <= 2 * a1:
         raise measure.MeasurementError(f"steady amplitude {steady * 1e3:.0f} mV lies far "
                                        f"outside {a0 * 1e3:.0f}-{a1 * 1e3:.0f} mV")
-    found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, steady, found[-1].level, states,
+    found.append(swing_at(folder, vdd, vlogic, model.MID_CODE, steady, found[-1], states,
                           plate_level))
     return sorted(found, key=lambda s: s.amplitude)

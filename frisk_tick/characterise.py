@@ -39,13 +39,13 @@ def macro(folder, vdd, vlogic):
         if amplitude < low * (1 - SPAN_MARGIN) or amplitude > high * (1 + SPAN_MARGIN):
             nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
             found.append(blocks.swing_at(folder, vdd, vlogic, model.MID_CODE, amplitude,
-                                         nearest.level, states, plate_level))
+                                         nearest, states, plate_level))
     carried = built()
     ends = []
     for code in model.END_CODES:
         amplitude = carried.steady_amplitude(code)
         nearest = min(found, key=lambda s: abs(s.amplitude - amplitude))
-        swing = blocks.swing_at(folder, vdd, vlogic, code, amplitude, nearest.level, states,
+        swing = blocks.swing_at(folder, vdd, vlogic, code, amplitude, nearest, states,
                                 plate_level)
         ends.append(model.EndSwing(code, amplitude,
                                    blocks.swing_admittance(carried.small_signal(code), swing),
