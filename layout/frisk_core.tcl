@@ -401,16 +401,16 @@ r nwell [expr {$bx - 0.5}] [expr {$cp_y - 0.8}] [expr {$cp_x1 + 0.2}] [expr {$cp
 set pr_y [expr {[rowget top CP] + 3.0}]
 newrow PR p $bx $pr_y 1 {XIN XOUT X1 X2 M N IPR}
 # each group in its own well on the tapped net
-proc wells {y groups} {
+proc wells {y h groups} {
     foreach {net devs} $groups {
         set w0 [cursor]
         tap $net
         foreach d $devs { dev {*}$d }
-        r nwell [expr {$w0 - 0.5}] [expr {$y - 0.8}] [expr {[cursor] - 0.1}] [expr {$y + 1.8}]
+        r nwell [expr {$w0 - 0.5}] [expr {$y - 0.8}] [expr {[cursor] - 0.1}] [expr {$y + $h + 0.8}]
         skip 2.0
     }
 }
-wells $pr_y {
+wells $pr_y 1 {
     XIN {{plvt 0.42 4 {XIN X1} {X1}}}
     M   {{plvt 0.42 4 {X1 M X2} {X1 X2}}}
     XOUT {{plvt 0.42 4 {XOUT X2} {X2}}}
@@ -456,10 +456,10 @@ tap VSS
 
 # its pseudo-resistor and hold switch, each well on its own source
 set lp_y [expr {[rowget top LN] + 3.0}]
-newrow LP p 2.0 $lp_y 1 {IPR ILR X DET}
-wells $lp_y {
-    DET {{plvt 0.42 0.5 {DET X} {X}}}
-    ILR {{plvt 1 0.5 {DET ILR} {IPR}} {plvt 0.42 0.5 {ILR X} {X}}}
+newrow LP p 2.0 $lp_y 4 {IPR ILR X DET}
+wells $lp_y 4 {
+    DET {{plvt 4 0.35 {DET X} {X}}}
+    ILR {{plvt 1 0.5 {DET ILR} {IPR}} {plvt 4 0.35 {ILR X} {X}}}
 }
 
 # cc: 20 um mim left of the amplifier, bottom plate det as the schematic orders it;

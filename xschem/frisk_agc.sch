@@ -40,15 +40,15 @@ T {0.8 pF couples about 81 % of the xin swing onto the detector gate against its
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=XIN}
 C {lab_pin.sym} 800 30 0 1 {name=l18 lab=DET}
-T {gate bias from the reference through a back-to-back pair; wells on their own sources. 0.42/0.5 restores det's mean within about ten periods: the swing on det makes the pair rectify, and a 0.42/4 pair took tens of ms to settle} -20 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MB1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {gate bias from the reference through a back-to-back pair; wells on their own sources. the swing on det makes the pair rectify, so it must settle fast: 4/0.35 restores det's mean within a few periods at ss 70 C and about 350 at ss 0 C, and costs 0.4 % of the swing at ff 70 C; 0.42/0.5 and 0.42/4 drifted through the oscillate window at ss 70 C and tt 70 C} -20 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MB1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l19 lab=REF}
 C {lab_pin.sym} -20 300 0 0 {name=l20 lab=X}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=X}
 C {lab_pin.sym} 20 300 0 1 {name=l22 lab=REF}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MB2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MB2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 270 0 1 {name=l23 lab=DET}
 C {lab_pin.sym} 180 300 0 0 {name=l24 lab=X}
 C {lab_pin.sym} 220 330 0 1 {name=l25 lab=X}
