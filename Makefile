@@ -2,13 +2,12 @@ PDK ?= sky130A
 export PDK
 PYTHON ?= python3
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
-CELLS = frisk_amp frisk_mirror frisk_agc frisk_pseudores frisk_comp frisk_buf frisk_capbank
+CELLS = frisk_amp frisk_mirror frisk_pseudores frisk_comp frisk_buf frisk_capbank
 NETLISTS = $(CELLS:%=spice/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist test check signoff demo survey blocks layout extracted layout-png plots clean \
-	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later \
-	envelope-turn
+	figures runs crossings powerup trimchange hysteresis-vs step-halved window-later
 
 all: netlist
 
@@ -85,7 +84,7 @@ SIM = signoff sim --samples 0
 figures: extracted
 	for bench in load idle; do \
 	  $(SIM) signoff/frisk_tick.toml $$bench -j 3 --out $(RUNS)/$$bench || exit 1; done
-runs: crossings powerup trimchange hysteresis-vs step-halved window-later envelope-turn
+runs: crossings powerup trimchange hysteresis-vs step-halved window-later
 
 crossings: extracted
 	for bench in negres hysteresis idle load; do \
@@ -113,11 +112,6 @@ step-halved: extracted
 window-later: extracted
 	$(SIM) benches/runs/windows.toml envelope --corner tt_025C --at temp=25 -j 1 \
 	  --out $(RUNS)/envelope
-
-# the loop's envelope released 20 % below and above its steady amplitude turns toward it
-envelope-turn: extracted
-	$(SIM) benches/runs/windows.toml turning --corner tt_025C,ss_000C,ff_070C -j 3 \
-	  --out $(RUNS)/turning
 
 clean:
 	rm -rf build

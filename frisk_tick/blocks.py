@@ -11,8 +11,8 @@ from . import measure, model, network, oscillate, spice
 OMEGA = 2 * np.pi * network.F_TARGET
 PERIOD = oscillate.PERIOD
 BITS = 6
-# vs settles on its decoupling over about 15 periods once the loop has set the feed; the
-# hold rings with XOUT's load over about 35, so the measured cycles span one ring
+# vs settles on its decoupling after the start; the hold rings with XOUT's load over
+# about 35 periods, so the measured cycles span one ring
 EMULATION_CYCLES = 55
 EMULATION_FROM = 20
 EMULATION_STEP = PERIOD / 500
@@ -23,13 +23,17 @@ HOLD_INDUCTANCE = 1e4
 LEVEL_STEP = 5e-3
 LEVEL_REACH = 0.08
 LEVEL_BRACKET = 10e-3
-# the hold's ring leaves about 10 pA on its mean; 100-250 pA is a mV of level
+# the hold's ring leaves about 10 pA on its mean; 100-250 pA is a mV of level, so the
+# limit is a level within about 2 mV
 HELD_TOLERANCE = 20e-12
-HELD_LIMIT = 100e-12
+HELD_LIMIT = 300e-12
+LEVEL_SPACING = 1e-3
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
 LEVEL_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
+# a run of a few steps finds a failing operating point in seconds
+OPENING_STEPS = 20
 
 
 @contextmanager
@@ -116,7 +120,7 @@ def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_lev
     LEVEL_NUDGES in turn, and the figures carry the level that ran."""
     for nudge in LEVEL_NUDGES:
         deck = emulation_deck(f"{name}_opening", vdd, vlogic, code, amplitude, level + nudge,
-                              supply, plate_level, oscillate.OPENING_STEPS * EMULATION_STEP)
+                              supply, plate_level, OPENING_STEPS * EMULATION_STEP)
         try:
             spice.run(deck, folder, f"{name}_opening")
         except spice.SimulationError as error:
@@ -227,6 +231,8 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
         if abs(first.held) <= HELD_TOLERANCE or (
                 first.held * second.held < 0 and abs(second.level - first.level) <= LEVEL_BRACKET):
             break
+        if first.held * second.held > 0:
+            second = spaced(runs, first)
         if first.held == second.held:
             raise measure.MeasurementError("XOUT's mean current does not follow the level")
         slope = (second.held - first.held) / (second.level - first.level)
@@ -237,6 +243,8 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
             low, high = sorted((first.level, second.level))
             level = float(np.clip(level, low + 0.2 * (high - low), high - 0.2 * (high - low)))
     first, second = nearest_balance(runs)
+    if first.held * second.held > 0:
+        second = spaced(runs, first)
     if abs(first.held) <= HELD_TOLERANCE or (first.held * second.held > 0
                                              and abs(first.held) <= HELD_LIMIT):
         weight = 0.0
@@ -274,6 +282,17 @@ def bent_weight(runs, first, second, weight):
     return (inside[0] - first.level) / (second.level - first.level)
 
 
+def spaced(runs, first):
+    """The run that best pairs with `first` for a slope: of those LEVEL_SPACING or more from
+    it, the one of least hold current, else the farthest; the hold's ring makes a slope over
+    less than that noise."""
+    others = [run for run in runs if run is not first]
+    apart = [run for run in others if abs(run.level - first.level) >= LEVEL_SPACING]
+    if apart:
+        return min(apart, key=lambda run: abs(run.held))
+    return max(others, key=lambda run: abs(run.level - first.level))
+
+
 def nearest_balance(runs):
     """Two runs about the balance, the one of less hold current first: the narrowest pair
     whose hold currents bracket zero, or, with none, the two of least hold current."""
@@ -300,9 +319,8 @@ def swing_admittance(y, swing):
 def swing_at(folder, vdd, vlogic, code, amplitude, near, states, plate_level):
     """The balanced swing at the code and an amplitude, its level search started from the
     level of the swing `near`, moved as the block runs' level moves between the two
-    amplitudes: with the loop taking the feed, the balance falls by up to 50 mV over 12 mV
-    of swing (tt/0 C). `near` may be a level at the describing-function amplitude, given
-    as (amplitude, level)."""
+    amplitudes, since the balance can move by tens of mV over a few mV of swing. `near` may
+    be a level at the describing-function amplitude, given as (amplitude, level)."""
     states = np.asarray(states)
     known, level = near if isinstance(near, tuple) else (near.amplitude, near.level)
     guess = level + float(np.interp(amplitude, states[:, 0], states[:, 1])

@@ -19,10 +19,9 @@ def macro(folder, vdd, vlogic):
     emulated at code 32 about its steady amplitude and at the end codes' steady amplitudes,
     then one at each end code itself, at the steady amplitude that the code-32 swings give it."""
     folder = Path(folder)
-    y, vin_op, coupling = oscillate.small_signal(folder, vdd, vlogic)
+    y, vin_op = oscillate.small_signal(folder, vdd, vlogic)
     off, steps = blocks.bank_capacitance(folder, vlogic, vin_op)
-    states = oscillate.block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)),
-                                 coupling)
+    states = oscillate.block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
     plate_level = oscillate.off_plate_balance(folder, vdd, vlogic)
     found = blocks.swings(folder, vdd, vlogic, y, states, plate_level, model.margin)
 

@@ -17,9 +17,9 @@ def pin_noise(folder, vdd, vlogic):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = oscillate.corner()
-    y, vin_op, coupling = oscillate.small_signal(folder, vdd, vlogic)
+    y, vin_op = oscillate.small_signal(folder, vdd, vlogic)
     ratio = abs(network.pin_ratio(y))
-    states = oscillate.block_run(folder, vdd, vlogic, vin_op, ratio, coupling)
+    states = oscillate.block_run(folder, vdd, vlogic, vin_op, ratio)
     amplitude = oscillate.steady_state(y, states)[0]
     noise = pin_noise(folder, vdd, vlogic)
     print(f"pin_noise_uv = {noise * 1e6:.4g}")

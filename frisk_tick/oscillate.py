@@ -14,7 +14,6 @@ PROBE_CYCLES = 12
 GROWTH_CYCLES = 24
 GROWTH_FROM = 8
 AMPLITUDE_STEP = 1.2
-GROWTH_TRIES = 3
 SPLIT_DRIFT_LIMIT = 0.5e-3
 SWING_DRIFT_LIMIT = 0.01
 # trapezoidal phase error (omega h)^2/12 is 0.37 ppm here
@@ -26,13 +25,8 @@ WINDOW_OPTIONS = "abstol=1e-15 reltol=1e-5"
 PROBE_STRIDE = 5
 PROBE_OPTIONS = "abstol=1e-15 reltol=1e-4"
 RELEASE_ITERATIONS = 2000
-RELEASE_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
-OPENING_STEPS = 20
-# dense where the loop sets the swing: its feed falls steeply between 60 and 120 mV
-AMPLITUDES = [0.005, 0.04, 0.06, 0.07, 0.08, 0.09, 0.1, 0.11, 0.13, 0.17]
+AMPLITUDES = [0.005, 0.04, 0.08, 0.12, 0.16, 0.2, 0.24]
 PASSES = 3
-# vs settles on its decoupling over about 15 periods once the loop has set the feed
-BLOCK_CYCLES = 40
 OFFSETS = [-0.01, 0.0, 0.01]
 
 
@@ -58,26 +52,16 @@ def macro(code, vlogic):
 
 
 def small_signal(folder, vdd, vlogic, code=32):
-    """Pin admittances, bias and the detector's share of XIN of the whole macro at the
-    code."""
-    y, values = small_signal_state(folder, vdd, vlogic, code)
-    return y, values["vin_op"], values["coupling"]
-
-
-def small_signal_state(folder, vdd, vlogic, code=32):
-    """small_signal, with every printed operating-point value: pins, VS, IREF, and the
-    amplitude loop's detector gate with its share of the XIN swing."""
+    """Pin admittances and bias of the whole macro at the code."""
     deck = preamble("pin admittance", vdd, vlogic) + macro(code, vlogic) + [
         "iin 0 xin dc 0 ac 1", "iout 0 xout dc 0 ac 0",
         ".control", "set num_threads=1", "op",
         "let vin_op = v(xin)", "let vout_op = v(xout)", "let vs_op = v(xdut.xcore.vs)",
-        "let iref_op = v(iref)", "let det_op = v(xdut.xcore.det)",
-        "print vin_op vout_op vs_op iref_op det_op",
+        "let iref_op = v(iref)", "print vin_op vout_op vs_op iref_op",
         f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
         "let z11r = real(v(xin))", "let z11i = imag(v(xin))",
         "let z21r = real(v(xout))", "let z21i = imag(v(xout))",
-        "let coupling = real(v(xdut.xcore.det)/v(xin))",
-        "print z11r z11i z21r z21i coupling",
+        "print z11r z11i z21r z21i",
         "alter iin ac=0", "alter iout ac=1",
         f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
         "let z12r = real(v(xin))", "let z12i = imag(v(xin))",
@@ -90,83 +74,58 @@ def small_signal_state(folder, vdd, vlogic, code=32):
         raise measure.MeasurementError("XIN and XOUT differ by more than 2 mV at the operating point")
     z = {k: values[k + "r"] + 1j * values[k + "i"] for k in ("z11", "z12", "z21", "z22")}
     y = network.y_matrix(z["z11"], z["z12"], z["z21"], z["z22"])
-    if not 0.5 < values["coupling"] <= 1.0:
-        raise measure.MeasurementError(f"detector takes {values['coupling']:.3f} of the XIN swing")
-    return y, values
+    return y, values["vin_op"]
 
 
-def block_coupling(folder, vdd, vlogic):
-    """The share of XIN's swing on the detector gate of the schematic loop alone, biased by
-    its mirror as in the block runs."""
-    deck = preamble("detector share of xin", vdd, vlogic, "spice/frisk_mirror.spice",
-                    "spice/frisk_agc.spice") + [
-        "xref iref 0 reference", "xmirror vddo iref vs vddo vddo 0 ilr frisk_mirror",
-        "vs vs 0 dc 0.3", "vin xin 0 dc 0.2 ac 1", "xagc vs xin ilr vddo 0 det frisk_agc",
-        ".control", "set num_threads=1", "op", f"ac lin 1 {network.F_TARGET} {network.F_TARGET}",
-        "let block_coupling = real(v(det)/v(xin))", "print block_coupling", ".endc", ".end"]
-    share = spice.run("\n".join(deck) + "\n", folder, "coupling")["block_coupling"]
-    if not 0.5 < share <= 1.0:
-        raise measure.MeasurementError(f"the schematic detector takes {share:.3f} of XIN")
-    return share
-
-
-def block_pass(folder, vdd, vlogic, centers, ratio, detector_drive):
-    """Runs of the amplifier and its mirror, driven by antiphase sines about each
+def block_pass(folder, vdd, vlogic, centers, ratio):
+    """One run of the amplifier and its mirror, driven by antiphase sines about each
     amplitude's centre and 10 mV either side; returns, for each amplitude, the mean and
     in-phase output current and VS at the three levels. The comparator's gates add only
     quadrature current and the pseudo-resistor picoamperes, and both, with their nearly
     floating nodes, stall the operating point of so many copies at 0 C, so both are left out.
-    The amplitude loop takes its share of the feed as it would in the macro, its hold
-    released; the mirror's unused outputs sit on VDDO, so no node of the copies floats.
-    Newton stalls at ss/0 C on seven or more copies of the loop's nearly floating gate, so
-    each amplitude has its own run of three copies. The loop's input takes XIN's sine times
-    `detector_drive`, so that its gate sees the macro's share of the swing: the drawn
-    gate's wiring takes more of it than the schematic's, and the feed, and with it VS,
-    follows that share.
-    The drawn core holds no amplifier alone, so these are the schematic's amplifier, loop
-    and mirror."""
-    stop = BLOCK_CYCLES * PERIOD
+    The drawn core holds no amplifier alone, so these are the schematic's amplifier and mirror."""
+    lines = preamble("large-signal block run", vdd, vlogic, "spice/frisk_amp.spice",
+                     "spice/frisk_mirror.spice")
+    stop = 10 * PERIOD
+    names = []
+    for i, (amplitude, center) in enumerate(zip(AMPLITUDES, centers)):
+        for j, offset in enumerate(OFFSETS):
+            n = f"{i}_{j}"
+            names.append(n)
+            lines += [f"xref{n} iref{n} 0 reference",
+                      f"xmirror{n} vddo iref{n} vs{n} ibc{n} ipr{n} 0 frisk_mirror",
+                      f"xamp{n} iref{n} vs{n} in{n} out{n} 0 frisk_amp",
+                      f"vin{n} in{n} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
+                      f"vout{n} out{n} 0 sin({center + offset} {-amplitude * ratio} "
+                      f"{network.F_TARGET})"]
+    saved = " ".join(f"i(vout{n}) v(vs{n})" for n in names)
+    lines += [".control", "set num_threads=1", f"save {saved}",
+              f"tran {PERIOD / 400} {stop} 0 {PERIOD / 200}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"wrdata block.txt {saved}", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, "block")
+    table = spice.read_table(Path(folder) / "block.txt")
+    time = table["time"]
     start = stop - 4 * PERIOD
     result = []
-    for i, (amplitude, center) in enumerate(zip(AMPLITUDES, centers)):
-        lines = preamble("large-signal block run", vdd, vlogic, "spice/frisk_amp.spice",
-                         "spice/frisk_mirror.spice", "spice/frisk_agc.spice")
-        for j, offset in enumerate(OFFSETS):
-            lines += [f"xref{j} iref{j} 0 reference",
-                      f"xmirror{j} vddo iref{j} vs{j} vddo vddo 0 ilr{j} frisk_mirror",
-                      f"xamp{j} iref{j} vs{j} in{j} out{j} 0 frisk_amp",
-                      f"xagc{j} vs{j} sense{j} ilr{j} vddo 0 det{j} frisk_agc",
-                      f"vin{j} in{j} 0 sin({center + offset} {amplitude} {network.F_TARGET})",
-                      f"vsense{j} sense{j} 0 sin({center + offset} "
-                      f"{amplitude * detector_drive} {network.F_TARGET})",
-                      f"vout{j} out{j} 0 sin({center + offset} {-amplitude * ratio} "
-                      f"{network.F_TARGET})"]
-        saved = " ".join(f"i(vout{j}) v(vs{j})" for j in range(len(OFFSETS)))
-        lines += [".control", "set num_threads=1", f"save {saved}",
-                  f"tran {PERIOD / 400} {stop} 0 {PERIOD / 200}",
-                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                  f"wrdata block_{i}.txt {saved}", ".endc", ".end"]
-        spice.run("\n".join(lines) + "\n", folder, f"block_{i}")
-        table = spice.read_table(Path(folder) / f"block_{i}.txt")
-        time = table["time"]
+    for i in range(len(AMPLITUDES)):
         rows = []
         for j in range(len(OFFSETS)):
-            mean, sine, _ = measure.fundamental(time, table[f"i(vout{j})"], network.F_TARGET,
+            n = f"{i}_{j}"
+            mean, sine, _ = measure.fundamental(time, table[f"i(vout{n})"], network.F_TARGET,
                                                 start, stop)
-            rows.append((mean, sine, measure.average(time, table[f"v(vs{j})"], start, stop)))
+            rows.append((mean, sine, measure.average(time, table[f"v(vs{n})"], start, stop)))
         result.append(np.array(rows))
     return result
 
 
-def block_run(folder, vdd, vlogic, center, ratio, coupling):
+def block_run(folder, vdd, vlogic, center, ratio):
     """For each amplitude, the common DC level of XIN and XOUT at which the output
     draws no mean current, with the in-phase output current and VS there. The
-    symmetric pseudo-resistor carries no mean current at a common level. `coupling` is
-    the macro's share of XIN on the detector gate."""
-    drive = coupling / block_coupling(folder, vdd, vlogic)
+    symmetric pseudo-resistor carries no mean current at a common level."""
     centers = [center] * len(AMPLITUDES)
     for _ in range(PASSES):
-        passes = block_pass(folder, vdd, vlogic, centers, ratio, drive)
+        passes = block_pass(folder, vdd, vlogic, centers, ratio)
         moved = []
         for i, rows in enumerate(passes):
             slope, intercept = np.polyfit(centers[i] + np.array(OFFSETS), rows[:, 0], 1)
@@ -250,16 +209,11 @@ def run_macro(folder, name, vdd, vlogic, start, stop, step, saved, timeout=3600)
 
 
 def released(folder, name, vdd, vlogic, start, stop, step, saved, options, timeout=3600):
-    """run_macro with the given ngspice options. A run of OPENING_STEPS steps comes first,
-    so that an operating point that falls back to a transient one fails in seconds."""
-    if stop > OPENING_STEPS * step:
-        released(folder, f"{name}_opening", vdd, vlogic, start, OPENING_STEPS * step, step,
-                 saved, options, timeout)
+    """run_macro with the given ngspice options."""
     lines = preamble("oscillation at code 32", vdd, vlogic) + macro(32, vlogic) + [
         "rm xin m1 38.194k", "lm m1 m2 5048.571", f"vkick m2 m3 pwl(0 {-start['charge']} 1u 0)",
         "cm m3 xout 4.68f", "c3 xin xout 1.15p",
         f".ic v(xin)={start['xin']} v(xout)={start['xout']} v(xdut.xcore.vs)={start['vs']}",
-        f".ic v(xdut.xcore.det)={start['det']}",
         f".option {options}",
         # newton spends all 100000 iterations on some releases at ss/0 C (4.5 min);
         # gmin stepping then reaches the same point
@@ -283,92 +237,49 @@ def pin_levels(table, first, last):
             measure.average(time, table["v(xout)"], start, stop))
 
 
-def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level, loop):
+def start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level):
     """Pin, VS and plate levels and the kick for a release at the bottom of XIN's swing,
-    the plates offset by as much as each pin's mean is expected to differ from its release.
-    The detector gate is AC-coupled to XIN and only teraohms restore its level, so it is
-    released as far below its bias as its share of XIN is below XIN's mean."""
+    the plates offset by as much as each pin's mean is expected to differ from its release."""
     ratio = abs(network.pin_ratio(y))
-    detector, coupling = loop
     return {"charge": kick(y, amplitude) + xout - xin + expected_in - expected_out,
             "xin": xin, "xout": xout, "vs": supply,
-            "det": detector + coupling * (xin - expected_in),
             "plate_in": plate_level(amplitude) + xin - expected_in,
             "plate_out": plate_level(ratio * amplitude) + xout - expected_out}
 
 
-def nudged(run, start, name):
-    """run(start), again with XIN moved by each of RELEASE_NUDGES in turn while its operating
-    point falls back to a transient one: newton fails at scattered release levels under the
-    tight tolerances, a mV apart at tt/0 C. Returns the result and the start that ran."""
-    for nudge in RELEASE_NUDGES:
-        moved = dict(start, xin=start["xin"] + nudge)
-        try:
-            return run(moved), moved
-        except spice.SimulationError as error:
-            if "transient op" not in str(error).lower() or nudge == RELEASE_NUDGES[-1]:
-                raise
-            print(f"note: {name}'s operating point not found at XIN "
-                  f"{nudge * 1e3:+g} mV from its release")
-
-
 def probe(folder, name, vdd, vlogic, start, cycles, step):
-    """A short release at the probes' coarser step and looser tolerances (nudged). Returns
-    the waveforms and the start that ran."""
-    return nudged(lambda ran: released(folder, name, vdd, vlogic, ran, cycles * PERIOD,
-                                       step * PROBE_STRIDE, "v(xin) v(xout)", PROBE_OPTIONS),
-                  start, name)
+    """A short release at the probes' coarser step and looser tolerances."""
+    return released(folder, name, vdd, vlogic, start, cycles * PERIOD, step * PROBE_STRIDE,
+                    "v(xin) v(xout)", PROBE_OPTIONS)
 
 
-def zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step=STEP):
+def zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
     """Amplitude at which the envelope neither grows nor shrinks, from the growth rates of
-    short runs released at the describing-function amplitude and AMPLITUDE_STEP above, each
-    at the block runs' level and VS for its amplitude. Where both grow or both shrink, runs
-    go on by AMPLITUDE_STEP beyond them, GROWTH_TRIES at most, until two bracket zero
-    growth: with the loop, the growth flattens where the detector takes the whole feed.
+    two short runs released at the describing-function amplitude and AMPLITUDE_STEP above.
     The envelope settles over thousands of cycles, so a window started at the
     describing-function amplitude would still be growing."""
-    states = np.asarray(states)
-    trials, rates = [], []
-
-    def grow(trial):
-        level = float(np.interp(trial, states[:, 0], states[:, 1]))
-        supply = float(np.interp(trial, states[:, 0], states[:, 3]))
+    rates = []
+    for k, trial in enumerate((amplitude, amplitude * AMPLITUDE_STEP)):
         xout = level + abs(network.pin_ratio(y)) * trial
-        start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level,
-                            loop)
-        table, _ = probe(folder, f"growth{len(trials)}", vdd, vlogic, start, GROWTH_CYCLES,
-                         step)
+        start = start_state(y, trial, level - trial, level, xout, level, supply, plate_level)
+        table = probe(folder, f"growth{k}", vdd, vlogic, start, GROWTH_CYCLES, step)
         time = table["time"]
         edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
         edges = edges[edges >= GROWTH_FROM * PERIOD]
         _, swings = measure.per_cycle(time, table["v(xin)"], edges)
-        print(f"probe{len(trials)}_growth_pct = {measure.growth(swings) * CYCLES * 100:.4g}")
-        trials.append(trial)
         rates.append(measure.growth(swings))
-
-    grow(amplitude)
-    grow(amplitude * AMPLITUDE_STEP)
-    for _ in range(GROWTH_TRIES):
-        if min(rates) < 0 < max(rates):
-            break
-        grow(min(trials) / AMPLITUDE_STEP if max(rates) < 0 else max(trials) * AMPLITUDE_STEP)
-    order = np.argsort(trials)
-    trials, rates = np.array(trials)[order], np.array(rates)[order]
-    signs = np.nonzero(np.diff(np.sign(rates)) < 0)[0]
-    k = signs[0] if len(signs) else (0 if rates[0] < 0 else len(trials) - 2)
-    (low, high), (rate_low, rate_high) = trials[k:k + 2], rates[k:k + 2]
+        print(f"probe{k}_growth_pct = {rates[-1] * CYCLES * 100:.4g}")
+    (low, high), (rate_low, rate_high) = (amplitude, amplitude * AMPLITUDE_STEP), rates
     if rate_low == rate_high:
         raise measure.MeasurementError("the two probes grow alike, so no zero-growth amplitude")
     zero = low - rate_low * (high - low) / (rate_high - rate_low)
     if not 0.5 * low <= zero <= 2 * high:
         raise measure.MeasurementError(f"zero-growth amplitude {zero * 1e3:.1f} mV lies far "
                                        f"outside the probes ({low * 1e3:.1f}, {high * 1e3:.1f} mV)")
-    return float(zero)
+    return zero
 
 
-def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
-                  step=STEP):
+def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step=STEP):
     """Start state whose XIN and XOUT means agree, so the pseudo-resistor carries no
     mean current, with the off bank plates balanced.
 
@@ -379,10 +290,9 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     probes = []
     for shift in (0.0, 0.005):
         xin = level - amplitude + shift
-        start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level,
-                            loop)
-        table, ran = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
-        probes.append((ran["xin"], *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
+        start = start_state(y, amplitude, xin, level + shift, xout, level, supply, plate_level)
+        table = probe(folder, f"probe{len(probes)}", vdd, vlogic, start, PROBE_CYCLES, step)
+        probes.append((xin, *pin_levels(table, PROBE_CYCLES - 4, PROBE_CYCLES)))
     (x0, in0, out0), (x1, in1, out1) = probes
     slope = ((in1 - out1) - (in0 - out0)) / (x1 - x0)
     if slope <= 0:
@@ -390,8 +300,7 @@ def settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level,
     xin = x0 - (in0 - out0) / slope
     expected_in = in0 + (in1 - in0) / (x1 - x0) * (xin - x0)
     expected_out = out0 + (out1 - out0) / (x1 - x0) * (xin - x0)
-    return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level,
-                       loop)
+    return start_state(y, amplitude, xin, expected_in, xout, expected_out, supply, plate_level)
 
 
 def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600):
@@ -399,9 +308,8 @@ def transient(folder, vdd, vlogic, start, step=None, cycles=CYCLES, timeout=3600
     step = step or STEP
     stop = (SETTLE_CYCLES + cycles + 2) * PERIOD
     trims = " ".join(f"i(v.xtrim.v{k})" for k in range(6))
-    saved = f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}"
-    table, _ = nudged(lambda ran: run_macro(folder, "oscillate", vdd, vlogic, ran, stop, step,
-                                            saved, timeout), start, "the window")
+    table = run_macro(folder, "oscillate", vdd, vlogic, start, stop, step,
+                      f"v(clk) v(xin) v(xout) i(vddo) i(vddl) {trims}", timeout)
     time = table["time"]
     frequency, duty, rises = measure.clock(time, table["v(clk)"], vlogic / 2, cycles)
     split, split_drift, _, _ = measure.window_stats(time, table["v(xin)"] - table["v(xout)"],
@@ -426,30 +334,24 @@ def steady(result):
 
 
 def release_point(folder, vdd, vlogic, step=STEP):
-    """Pin admittance, zero-growth amplitude, DC level, VS, the plate balance function and
-    the detector's bias and coupling, printing the figures found on the way. The probes run
-    at PROBE_STRIDE times `step`."""
-    y, values = small_signal_state(folder, vdd, vlogic)
-    vin_op, loop = values["vin_op"], (values["det_op"], values["coupling"])
+    """Pin admittance, zero-growth amplitude, DC level, VS and the plate balance function,
+    printing the figures found on the way. The probes run at PROBE_STRIDE times `step`."""
+    y, vin_op = small_signal(folder, vdd, vlogic)
     print(f"gm_small_ns = {(y[1, 0] - y[0, 1]).real * 1e9:.4g}")
-    print(f"detector_coupling = {loop[1]:.4g}")
-    states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)), loop[1])
+    states = block_run(folder, vdd, vlogic, vin_op, abs(network.pin_ratio(y)))
     amplitude, level, supply = steady_state(y, states)
     print(f"describing_amplitude_mv = {amplitude * 1e3:.4g}")
     plate_level = off_plate_balance(folder, vdd, vlogic)
-    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, states, plate_level, loop, step)
+    amplitude = zero_growth(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
     print(f"start_amplitude_mv = {amplitude * 1e3:.4g}")
-    level = float(np.interp(amplitude, np.asarray(states)[:, 0], np.asarray(states)[:, 1]))
-    supply = float(np.interp(amplitude, np.asarray(states)[:, 0], np.asarray(states)[:, 3]))
-    return y, amplitude, level, supply, plate_level, loop
+    return y, amplitude, level, supply, plate_level
 
 
 def steady_start(folder, vdd, vlogic, step=STEP):
     """The release state of the steady oscillation at code 32, printing the figures found on
     the way. The probes run at PROBE_STRIDE times `step`."""
-    y, amplitude, level, supply, plate_level, loop = release_point(folder, vdd, vlogic, step)
-    return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, loop,
-                         step)
+    y, amplitude, level, supply, plate_level = release_point(folder, vdd, vlogic, step)
+    return settled_start(folder, vdd, vlogic, y, amplitude, level, supply, plate_level, step)
 
 
 def main():

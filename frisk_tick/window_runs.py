@@ -2,16 +2,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import measure, network, oscillate, spice
+from . import network, oscillate, spice
 
 # the second window's release above the zero-growth amplitude
 AMPLITUDE_RISE = 1.03
 # conservative multiple of the estimated error
 BOUND_FACTOR = 2
-# releases about the zero-growth amplitude, and the cycles the loop and VS take to settle
-TURN_SPAN = 0.2
-TURN_CYCLES = 80
-TURN_FROM = 30
 
 
 def ppm(frequency):
@@ -37,12 +33,12 @@ def envelope(folder, vdd, vlogic):
     The oscillate window and a second one released AMPLITUDE_RISE times higher give the
     frequency's and the growth rate's slopes with amplitude; the amplitude still to come is
     where the growth rate reaches zero."""
-    y, amplitude, level, supply, plate_level, loop = oscillate.release_point(folder, vdd, vlogic)
+    y, amplitude, level, supply, plate_level = oscillate.release_point(folder, vdd, vlogic)
     windows = []
     for name, trial in (("first", amplitude), ("high", amplitude * AMPLITUDE_RISE)):
         where = Path(folder) / name
         start = oscillate.settled_start(where, vdd, vlogic, y, trial, level, supply,
-                                        plate_level, loop)
+                                        plate_level)
         result = oscillate.transient(where, vdd, vlogic, start)
         rate = result["swing_drift"] / (oscillate.CYCLES - oscillate.DRIFT_SPAN)
         windows.append((result["swing"], rate, ppm(result["frequency"])))
@@ -63,36 +59,12 @@ def envelope(folder, vdd, vlogic):
     print(f"bound_ppm = {BOUND_FACTOR * abs(frequency_slope * remaining):.4g}")
 
 
-def turning(folder, vdd, vlogic):
-    """The envelope released TURN_SPAN below and above the zero-growth amplitude, at the
-    probes' step and tolerances: it must grow below and shrink above."""
-    y, amplitude, level, supply, plate_level, loop = oscillate.release_point(folder, vdd, vlogic)
-    rates = []
-    for name, factor in (("below", 1 - TURN_SPAN), ("above", 1 + TURN_SPAN)):
-        where = Path(folder) / name
-        start = oscillate.settled_start(where, vdd, vlogic, y, amplitude * factor, level, supply,
-                                        plate_level, loop)
-        table, _ = oscillate.probe(where, "turn", vdd, vlogic, start, TURN_CYCLES,
-                                   oscillate.STEP)
-        time = table["time"]
-        edges = measure.crossings(time, table["v(xin)"] - table["v(xout)"], 0.0, "rise")
-        edges = edges[edges >= TURN_FROM * oscillate.PERIOD]
-        _, swings = measure.per_cycle(time, table["v(xin)"], edges)
-        rates.append(measure.growth(swings) * oscillate.CYCLES * 100)
-        print(f"{name}_release_mv = {amplitude * factor * 1e3:.4g}")
-        print(f"{name}_amplitude_mv = {swings[-1] * 1e3:.4g}")
-        print(f"{name}_growth_pct = {rates[-1]:.4g}")
-    if not rates[0] > 0 > rates[1]:
-        raise spice.SimulationError("the envelope does not turn toward the steady amplitude")
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = oscillate.corner()
-    runs = {"halved": halved, "envelope": envelope, "turning": turning}
+    runs = {"halved": halved, "envelope": envelope}
     if len(sys.argv) != 2 or sys.argv[1] not in runs:
-        raise spice.SimulationError("usage: python3 -m frisk_tick.window_runs "
-                                    "halved|envelope|turning")
+        raise spice.SimulationError("usage: python3 -m frisk_tick.window_runs halved|envelope")
     runs[sys.argv[1]](folder, vdd, vlogic)
     return 0
 

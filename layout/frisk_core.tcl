@@ -217,29 +217,25 @@ proc tracks {} {
         r m2 [expr {$a - 0.2}] [expr {$y - 0.16}] [expr {$b + 0.2}] [expr {$y + 0.16}]
     }
 }
-# a label at a track's left end
-proc mark {name net row} {
+proc pin {name net row} {
     global tx
     set y [trk $net $row]
     set x [expr {[lindex $tx($row,$net) 0] - 0.05}]
     box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
     label $name c metal2
-}
-proc pin {name net row} {
-    mark $name $net $row
     port make
 }
 
 # lanes, left to right, in the spine between the amplifier and the logic-rail blocks
-set spine 73.4
+set spine 74.2
 # CMP's lane last, beside the rows, so its tracks stay short
-set lanes {ILR VSS VS IREF XIN XOUT IPR IBC VDDL CLK s1 s2 s3 s4 s5 s6 s7 s8 s9 CMP}
+set lanes {VSS VS IREF XIN XOUT IPR IBC VDDL CLK s1 s2 s3 s4 s5 s6 s7 s8 s9 CMP}
 foreach n $lanes { set lx($n) [expr {$spine + 0.8 * [lsearch $lanes $n]}] }
 set right [expr {$lx(CMP) + 1.2}]
 
 # amplifier
-set an_w 11 ;# nmos finger width, mn0 and mn1
-set an_l 0.5
+set an_w 15 ;# nmos finger width, mn0 and mn1
+set an_l 1
 set mn0_nf 18
 set mn1_nf 6
 set ap_w 10 ;# pmos finger width, mp0 and mp1
@@ -400,109 +396,66 @@ r nwell [expr {$bx - 0.5}] [expr {$cp_y - 0.8}] [expr {$cp_x1 + 0.2}] [expr {$cp
 # pseudo-resistor: back-to-back pmos, every well on a node of the chain
 set pr_y [expr {[rowget top CP] + 3.0}]
 newrow PR p $bx $pr_y 1 {XIN XOUT X1 X2 M N IPR}
-# each group in its own well on the tapped net
-proc wells {y h groups} {
-    foreach {net devs} $groups {
-        set w0 [cursor]
-        tap $net
-        foreach d $devs { dev {*}$d }
-        r nwell [expr {$w0 - 0.5}] [expr {$y - 0.8}] [expr {[cursor] - 0.1}] [expr {$y + $h + 0.8}]
-        skip 2.0
-    }
-}
-wells $pr_y 1 {
+foreach {net devs} {
     XIN {{plvt 0.42 4 {XIN X1} {X1}}}
     M   {{plvt 0.42 4 {X1 M X2} {X1 X2}}}
     XOUT {{plvt 0.42 4 {XOUT X2} {X2}}}
     N   {{plvt 1 0.5 {XIN N XOUT} {IPR IPR}}}
+} {
+    set w0 [cursor]
+    tap $net
+    foreach d $devs { dev {*}$d }
+    r nwell [expr {$w0 - 0.5}] [expr {$pr_y - 0.8}] [expr {[cursor] - 0.1}] [expr {$pr_y + 1.8}]
+    skip 2.0
 }
-
-# amplitude loop: one row of 2/4 fingers about one centre, dummies x at the ends;
-# s sense to vs, r reference diode on ilr
-set loop_w 2
-set loop_l 4
-set loop_seq {X S S S R R S S S X}
-# units of one size, pairs sharing their source from the ends in, an odd middle alone;
-# roles give each letter its drain and gate
-proc units {seq source roles flav w l space} {
-    set left {}
-    set right {}
-    while {[llength $seq] >= 4} {
-        lappend left [lrange $seq 0 1]
-        set right [linsert $right 0 [lrange $seq end-1 end]]
-        set seq [lrange $seq 2 end-2]
-    }
-    set middle [expr {[llength $seq] == 2 ? [list $seq] : $seq}]
-    foreach isl [concat $left $middle $right] {
-        set st {}
-        set gt {}
-        foreach u $isl {
-            lassign [dict get $roles $u] drain gate
-            lappend st $drain
-            lappend gt $gate
-        }
-        set st [expr {[llength $isl] == 1 ? [list $source {*}$st] : [linsert $st 1 $source]}]
-        dev $flav $w $l $st $gt $space
-    }
-}
-# high enough that its tracks clear the comparator's at the spine
-set ln_y [expr {$amp_top + 6.5}]
-# det's track beside vss only
-newrow LN n 2.0 $ln_y $loop_w {VS ILR VSS DET}
-rowset autotap VSS
-tap VSS
-units $loop_seq VSS {X {VSS VSS} S {VS DET} R {ILR ILR}} nlvt $loop_w $loop_l 0.6
-tap VSS
-
-# its pseudo-resistor and hold switch, each well on its own source
-set lp_y [expr {[rowget top LN] + 3.0}]
-newrow LP p 2.0 $lp_y 4 {IPR ILR X DET}
-wells $lp_y 4 {
-    DET {{plvt 4 0.35 {DET X} {X}}}
-    ILR {{plvt 1 0.5 {DET ILR} {IPR}} {plvt 4 0.35 {ILR X} {X}}}
-}
-
-# cc: 20 um mim left of the amplifier, bottom plate det as the schematic orders it;
-# plate wider on the right for det's lane, 1.3 um from unrelated metal3 (capm.2b, capm.11)
-set cc_w 20
-set cc_x [expr {$ring0 - 2.2 - $cc_w}]
-set cc_y [expr {[trk XIN AP] + 1.7}]
-r m3 [expr {$cc_x - 0.2}] [expr {$cc_y - 0.2}] [expr {$cc_x + $cc_w + 1.2}] [expr {$cc_y + $cc_w + 0.2}]
-mim $cc_x $cc_y $cc_w $cc_w
-lane DET [expr {$cc_x + $cc_w + 0.7}] {LN LP}
-# top plate down onto the amplifier's xin track
-set vx [expr {$cc_x + $cc_w - 0.6}]
-drop XIN $vx AP
-via3 $vx [trk XIN AP]
-r m4 [expr {$vx - 0.25}] [trk XIN AP] [expr {$vx + 0.25}] [expr {$cc_y + 1.0}]
 
 # mirror: one row of 10/8 units, common centroid, dummies x at the ends;
-# d diode, v output to vs, b output to ibc (2.5 nA), l output to ilr (1.25 nA)
+# d diode, v output to vs, b output to ibc (2.5 nA)
 set mu_w 10
 set mu_l 8
-set mu_seq {X X X D V B V V D V L V D V V B V D X X X}
-set mir_y [expr {max($amp_top, [rowget top PR] + 2.0, [rowget top LP] + 2.0, $cc_y + $cc_w) + 4.5}]
-# the mirror spans the core, from the capacitor's edge on the left
-set west [expr {$cc_x - 0.2}]
-newrow MIR p [expr {$west + 4.0}] $mir_y $mu_w {VSS VDDO IREF VS IBC IPR ILR}
-units $mu_seq VDDO {X {VDDO VDDO} D {IREF IREF} V {VS IREF} B {IBC IREF} L {ILR IREF}} plvt $mu_w $mu_l 0.8
+set mu_seq {X X X D V B D V V V D B V D X X X}
+set mir_y [expr {max($amp_top, [rowget top PR] + 2.0) + 4.5}]
+newrow MIR p 4.0 $mir_y $mu_w {VSS VDDO IREF VS IBC IPR}
+# pairs share their source, the middle unit of an odd row stands alone
+set n [llength $mu_seq]
+set h [expr {$n / 2}]
+if {$n % 2} {
+    set islands {}
+    foreach part [list [lrange $mu_seq 0 [expr {$h - 1}]] [list [lindex $mu_seq $h]] [lrange $mu_seq [expr {$h + 1}] end]] {
+        if {[llength $part] == 1} { lappend islands $part; continue }
+        foreach {a b} $part { lappend islands [list $a $b] }
+    }
+} else {
+    set islands {}
+    foreach {a b} $mu_seq { lappend islands [list $a $b] }
+}
+set unit {X VDDO D IREF V VS B IBC}
+foreach isl $islands {
+    set gt {}
+    foreach u $isl { lappend gt [expr {$u eq "X" ? "VDDO" : "IREF"}] }
+    if {[llength $isl] == 1} {
+        set st [list VDDO [dict get $unit $isl]]
+    } else {
+        set st [list [dict get $unit [lindex $isl 0]] VDDO [dict get $unit [lindex $isl 1]]]
+    }
+    dev plvt $mu_w $mu_l $st $gt 0.8
+}
 # start-up feed of the pseudo-resistor
 dev plvt 0.42 8 {VDDO IPR} {IREF} 0.6
 set mir_x1 [expr {[cursor] + 0.4}]
-ring n [expr {$west + 2.5}] [expr {$mir_y - 1.0}] $mir_x1 [expr {[rowget top MIR] + 1.0}]
-ringtie MIR VDDO [expr {$west + 2.5}]
-r nwell [expr {$west + 2.0}] [expr {$mir_y - 1.5}] [expr {$mir_x1 + 0.5}] [expr {[rowget top MIR] + 1.5}]
+ring n 2.5 [expr {$mir_y - 1.0}] $mir_x1 [expr {[rowget top MIR] + 1.0}]
+ringtie MIR VDDO 2.5
+r nwell 2.0 [expr {$mir_y - 1.5}] [expr {$mir_x1 + 0.5}] [expr {[rowget top MIR] + 1.5}]
 set mir_top [expr {[rowget top MIR] + 2.5}]
-ring p $west [expr {$mir_y - 3.0}] [expr {$mir_x1 + 1.5}] $mir_top
-ringtie MIR VSS $west
+ring p $ring0 [expr {$mir_y - 3.0}] [expr {$mir_x1 + 1.5}] $mir_top
+ringtie MIR VSS $ring0
 
 # lanes between the channels
-lane VS $lx(VS) {AN AP LN MIR}
-lane ILR $lx(ILR) {LN LP MIR}
+lane VS $lx(VS) {AN AP MIR}
 lane IREF $lx(IREF) {AP MIR}
 lane XIN $lx(XIN) {AN AP CP PR}
 lane XOUT $lx(XOUT) {AN AP CP PR}
-lane IPR $lx(IPR) {MIR PR LP}
+lane IPR $lx(IPR) {MIR PR}
 lane IBC $lx(IBC) {MIR CN BN}
 lane VDDL $lx(VDDL) {BP CP}
 lane CMP $lx(CMP) {CN CP}
@@ -539,7 +492,6 @@ r m3 [expr {$lx(VS) - 0.2}] [expr {$vy - 0.25}] [expr {$lx(VS) + 0.2}] [expr {[t
 # plate to the vss tracks in the gap between the capacitors
 drop VSS $mx AN
 drop VSS $mx AP
-drop VSS $mx LN
 
 lane VSS $lx(VSS) {AN MIR CN BN}
 
@@ -582,8 +534,6 @@ pin XIN XIN AN
 pin XOUT XOUT AN
 pin VDDL VDDL BP
 pin CLK CLK BN
-mark DET DET LN
-mark ILR ILR LN
 
 select top cell
 puts "size [box values]"

@@ -23,15 +23,15 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 lab=P}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=XIN}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=XOUT}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=NW}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN0 W=198 L=0.5 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=28.71 as=31.9 pd=203.22 ps=225.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-T {inner, 18 units of 11/0.5: wide nmos lowers vs for mirror headroom; a quarter of the 15/1 gate area, so xout's load moves less as the stack nears triode at ff 70 C} -60 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN0 W=270 L=1 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=39.15 as=43.5 pd=275.22 ps=305.8 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+T {inner, 18 units of 15/1: wide nmos lowers vs for mirror headroom; 1 um keeps the gain at 70 C} -60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=XOUT}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=XIN}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=N}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MN1 W=66 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad=9.57 as=12.76 pd=67.74 ps=90.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MN1 W=90 L=1 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 T {outer, a third of the inner stack} -60 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=N}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=XIN}

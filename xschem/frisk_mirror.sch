@@ -10,7 +10,6 @@ C {iopin.sym} -200 -260 0 0 {name=p3 lab=VS}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=IBC}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=IPR}
 C {iopin.sym} -200 -200 0 0 {name=p6 lab=VSS}
-C {iopin.sym} -200 -180 0 0 {name=p7 lab=ILR}
 T {equal units of 10/8 lvt pmos, 1.25 nA each: 69 mV of drop gives 5 % current error at ss 0 C, 8 um for output resistance} -200 -160 0 0 0.2 0.2 {}
 T {diode, four units: 5 nA} -20 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MD1 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -37,7 +36,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=VDDO}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=IREF}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VDDO}
-T {amplifier feed, eight units: 10 nA, of which the amplitude loop takes three units at rest, so the amplifier starts on 6.25 nA} -20 200 0 0 0.2 0.2 {}
+T {amplifier feed, five units: 6.25 nA; a sixth pushed the clock 6.6 ppm at ss 0 C} -20 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MV1 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 270 0 1 {name=l17 lab=VDDO}
@@ -68,24 +67,6 @@ C {lab_pin.sym} 820 270 0 1 {name=l33 lab=VDDO}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=IREF}
 C {lab_pin.sym} 820 330 0 1 {name=l35 lab=VS}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MV6 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 270 0 1 {name=l37 lab=VDDO}
-C {lab_pin.sym} 980 300 0 0 {name=l38 lab=IREF}
-C {lab_pin.sym} 1020 330 0 1 {name=l39 lab=VS}
-C {lab_pin.sym} 1020 300 0 1 {name=l40 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MV7 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 270 0 1 {name=l78 lab=VDDO}
-C {lab_pin.sym} 1180 300 0 0 {name=l79 lab=IREF}
-C {lab_pin.sym} 1220 330 0 1 {name=l80 lab=VS}
-C {lab_pin.sym} 1220 300 0 1 {name=l81 lab=VDDO}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 300 0 0 {name=MV8 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 270 0 1 {name=l82 lab=VDDO}
-C {lab_pin.sym} 1380 300 0 0 {name=l83 lab=IREF}
-C {lab_pin.sym} 1420 330 0 1 {name=l84 lab=VS}
-C {lab_pin.sym} 1420 300 0 1 {name=l85 lab=VDDO}
 T {1.8 V side bias, two units: 2.5 nA; the comparator output and buffer stage 1 are drawn side by side, so the output carries little wiring} -20 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MB1 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
@@ -106,10 +87,3 @@ C {lab_pin.sym} 420 570 0 1 {name=l49 lab=VDDO}
 C {lab_pin.sym} 380 600 0 0 {name=l50 lab=IREF}
 C {lab_pin.sym} 420 630 0 1 {name=l51 lab=IPR}
 C {lab_pin.sym} 420 600 0 1 {name=l52 lab=VDDO}
-T {amplitude loop reference, one unit: 1.25 nA} 580 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=ML1 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 570 0 1 {name=l53 lab=VDDO}
-C {lab_pin.sym} 580 600 0 0 {name=l54 lab=IREF}
-C {lab_pin.sym} 620 630 0 1 {name=l55 lab=ILR}
-C {lab_pin.sym} 620 600 0 1 {name=l56 lab=VDDO}
