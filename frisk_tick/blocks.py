@@ -11,26 +11,23 @@ from . import measure, model, network, oscillate, spice
 OMEGA = 2 * np.pi * network.F_TARGET
 PERIOD = oscillate.PERIOD
 BITS = 6
-# vs settles on its decoupling after the start; the hold rings with XOUT's load over
-# about 35 periods, so the measured cycles span one ring
-EMULATION_CYCLES = 55
-EMULATION_FROM = 20
+# xout's mean settles within 10 cycles of the start
+EMULATION_CYCLES = 14
+EMULATION_FROM = 10
 EMULATION_STEP = PERIOD / 500
 # sweep start, as multiples of the describing-function amplitude
-AMPLITUDE_FACTORS = (0.9, 1.05)
-# xout's level is held through an inductor, 2 gohm at the clock
-HOLD_INDUCTANCE = 1e4
-LEVEL_STEP = 5e-3
+AMPLITUDE_FACTORS = (1.25, 1.45)
+# split of XOUT's mean from XIN's level per volt of level, for the first step
+SPLIT_SLOPE = -1.7
+# a split this small ends the search; one up to the limit stands where no bracket is found
+SPLIT_TOLERANCE = 0.2e-3
+SPLIT_LIMIT = 2e-3
 LEVEL_REACH = 0.08
 LEVEL_BRACKET = 10e-3
-# the hold's ring leaves about 10 pA on its mean; 100-250 pA is a mV of level, so the
-# limit is a level within about 2 mV
-HELD_TOLERANCE = 20e-12
-HELD_LIMIT = 300e-12
 LEVEL_SPACING = 1e-3
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
-EMULATION_VECTORS = ("i(vsense)", "i(vhold)", "v(xout)", "v(xdut.xcore.vs)")
+EMULATION_VECTORS = ("i(vsense)", "v(xout)", "v(xdut.xcore.vs)")
 LEVEL_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
 # a run of a few steps finds a failing operating point in seconds
 OPENING_STEPS = 20
@@ -113,8 +110,7 @@ def rail_admittance(folder, vlogic, rail):
 def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
     """The macro at the code with XIN forced by a sine about `level` and the current that the
     source gives XIN taken out of XOUT, as a two-terminal crystal would carry it. XOUT finds
-    its own swing, and an inductor holds its mean at the level and carries the mean current
-    that XOUT would otherwise take. Returns the figures over the measured cycles (Emulated).
+    its own swing and mean. Returns the figures over the measured cycles (Emulated).
     A run of a few steps comes first; where its operating point falls back to a transient
     one, as newton's does at scattered levels (tt/0 C), the level moves by each of
     LEVEL_NUDGES in turn, and the figures carry the level that ran."""
@@ -143,7 +139,6 @@ def emulation_deck(name, vdd, vlogic, code, amplitude, level, supply, plate_leve
     lines += ["vsense xin drive 0",
               f"bdrive drive 0 v = {level} + {ramp}*{amplitude}*sin({OMEGA}*time)",
               "fcrystal 0 xout vsense 1",
-              f"lhold xout hold {HOLD_INDUCTANCE}", f"vhold hold 0 {level}",
               # with xout held by .ic too, newton stalls at ss/0 C and gmin and source
               # stepping fail; newton itself can spend minutes there, as in the releases
               f".ic v(xdut.xcore.vs)={supply}", f".option itl1={oscillate.RELEASE_ITERATIONS}"]
@@ -160,11 +155,10 @@ def emulation_deck(name, vdd, vlogic, code, amplitude, level, supply, plate_leve
 
 @dataclass
 class Emulated:
-    """One emulation over its measured cycles: the level, the mean current that XOUT's hold
-    takes, the phasors of the current into XIN and of V(XOUT), XOUT's least and greatest value
+    """One emulation over its measured cycles: the level, XOUT's mean less the level, the phasors of the current into XIN and of V(XOUT), XOUT's least and greatest value
     and VS's mean."""
     level: float
-    held: float
+    split: float
     into_in: complex
     out: complex
     out_low: float
@@ -181,11 +175,11 @@ def emulated(table, level, start=EMULATION_FROM * PERIOD, stop=EMULATION_CYCLES 
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 16:
         raise measure.MeasurementError("too few emulation samples in the measured cycles")
-    sensed, held, xout, vs = (np.asarray(table[name], float) for name in EMULATION_VECTORS)
-    if not all(np.all(np.isfinite(v[inside])) for v in (sensed, held, xout, vs)):
+    sensed, xout, vs = (np.asarray(table[name], float) for name in EMULATION_VECTORS)
+    if not all(np.all(np.isfinite(v[inside])) for v in (sensed, xout, vs)):
         raise measure.MeasurementError("the emulation's waveforms are not finite")
     # the sensed current flows from XIN into the source
-    return Emulated(level=level, held=measure.average(time, held, start, stop),
+    return Emulated(level=level, split=measure.average(time, xout, start, stop) - level,
                     into_in=measure.phasor(time, -sensed, network.F_TARGET, start, stop),
                     out=measure.phasor(time, xout, network.F_TARGET, start, stop),
                     out_low=float(xout[inside].min()), out_high=float(xout[inside].max()),
@@ -210,49 +204,48 @@ class Swing:
 
 
 def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_level):
-    """The emulated swing at the level where XOUT's hold carries no mean current, as in the
-    oscillator, whose pseudo-resistor holds the pins' means together: runs at `guess` and
-    LEVEL_STEP above it, then at the secant's level of the two runs nearest the balance, or
-    within the narrowest bracket once one is found, until a run holds less than
-    HELD_TOLERANCE, the bracket is LEVEL_BRACKET wide or LEVEL_RUNS have run. The mean
-    current bends with the level, so one secant can land on the same side. The figures are
-    that run's, or interpolated between the bracketing runs, or, with no bracket, the
-    nearest run's if it holds less than HELD_LIMIT, else extrapolated from the two nearest
-    runs by at most half their spacing."""
+    """The emulated swing at the level where XOUT's mean equals it, as the symmetric
+    pseudo-resistor requires: runs at `guess` and at the step that SPLIT_SLOPE gives, then at
+    the secant's level of the two runs nearest the balance, or within the narrowest bracket
+    once one is found, until a run splits less than SPLIT_TOLERANCE, the bracket is
+    LEVEL_BRACKET wide or LEVEL_RUNS have run. The split bends with the level, so one
+    secant can land on the same side. The figures are that run's, or interpolated between
+    the bracketing runs, or, with no bracket, the nearest run's if it splits less than
+    SPLIT_LIMIT, else extrapolated from two runs by at most half their spacing."""
     runs = []
     level = guess
     for number in range(LEVEL_RUNS):
         runs.append(emulate(folder, f"emulate_code{code}_{amplitude * 1e3:.0f}_{number}", vdd,
                             vlogic, code, amplitude, level, supply, plate_level))
         if len(runs) == 1:
-            level = guess + LEVEL_STEP
+            level = guess + runs[0].split / -SPLIT_SLOPE
             continue
         first, second = nearest_balance(runs)
-        if abs(first.held) <= HELD_TOLERANCE or (
-                first.held * second.held < 0 and abs(second.level - first.level) <= LEVEL_BRACKET):
+        if abs(first.split) <= SPLIT_TOLERANCE or (
+                first.split * second.split < 0 and abs(second.level - first.level) <= LEVEL_BRACKET):
             break
-        if first.held * second.held > 0:
+        if first.split * second.split > 0:
             second = spaced(runs, first)
-        if first.held == second.held:
-            raise measure.MeasurementError("XOUT's mean current does not follow the level")
-        slope = (second.held - first.held) / (second.level - first.level)
-        level = float(np.clip(first.level - first.held / slope, guess - LEVEL_REACH,
+        if first.split == second.split:
+            raise measure.MeasurementError("XOUT's mean does not follow the level")
+        slope = (second.split - first.split) / (second.level - first.level)
+        level = float(np.clip(first.level - first.split / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
-        if first.held * second.held < 0:
-            # inside a bracket, clear of its ends, where a bending current would hold it
+        if first.split * second.split < 0:
+            # inside a bracket, clear of its ends, where a bending split would hold it
             low, high = sorted((first.level, second.level))
             level = float(np.clip(level, low + 0.2 * (high - low), high - 0.2 * (high - low)))
     first, second = nearest_balance(runs)
-    if first.held * second.held > 0:
+    if first.split * second.split > 0:
         second = spaced(runs, first)
-    if abs(first.held) <= HELD_TOLERANCE or (first.held * second.held > 0
-                                             and abs(first.held) <= HELD_LIMIT):
+    if abs(first.split) <= SPLIT_TOLERANCE or (first.split * second.split > 0
+                                             and abs(first.split) <= SPLIT_LIMIT):
         weight = 0.0
-    elif first.held == second.held:
-        raise measure.MeasurementError("XOUT's mean current does not follow the level")
+    elif first.split == second.split:
+        raise measure.MeasurementError("XOUT's mean does not follow the level")
     else:
-        weight = -first.held / (second.held - first.held)
-        if first.held * second.held < 0 and len(runs) > 2:
+        weight = -first.split / (second.split - first.split)
+        if first.split * second.split < 0 and len(runs) > 2:
             weight = bent_weight(runs, first, second, weight)
     if not -0.5 <= weight <= 1.5:
         raise measure.MeasurementError(f"no balanced level near {guess:.3f} V at "
@@ -267,14 +260,14 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
 
 def bent_weight(runs, first, second, weight):
     """The balance's place between two bracketing runs from a parabola through them and the
-    run nearest them, as the hold current bends with the level; `weight` where the parabola
+    run nearest them, as the split bends with the level; `weight` where the parabola
     has no root between them."""
     third = min((run for run in runs if run is not first and run is not second),
                 key=lambda run: min(abs(run.level - first.level), abs(run.level - second.level)))
     levels = [run.level for run in (first, second, third)]
     if len(set(levels)) < 3:
         return weight
-    roots = np.roots(np.polyfit(levels, [run.held for run in (first, second, third)], 2))
+    roots = np.roots(np.polyfit(levels, [run.split for run in (first, second, third)], 2))
     low, high = sorted((first.level, second.level))
     inside = [r.real for r in roots if abs(r.imag) < 1e-12 and low <= r.real <= high]
     if not inside:
@@ -284,24 +277,23 @@ def bent_weight(runs, first, second, weight):
 
 def spaced(runs, first):
     """The run that best pairs with `first` for a slope: of those LEVEL_SPACING or more from
-    it, the one of least hold current, else the farthest; the hold's ring makes a slope over
-    less than that noise."""
+    it, the one of least split, else the farthest; a slope over less is noise."""
     others = [run for run in runs if run is not first]
     apart = [run for run in others if abs(run.level - first.level) >= LEVEL_SPACING]
     if apart:
-        return min(apart, key=lambda run: abs(run.held))
+        return min(apart, key=lambda run: abs(run.split))
     return max(others, key=lambda run: abs(run.level - first.level))
 
 
 def nearest_balance(runs):
-    """Two runs about the balance, the one of less hold current first: the narrowest pair
-    whose hold currents bracket zero, or, with none, the two of least hold current."""
-    pairs = [(a, b) for k, a in enumerate(runs) for b in runs[k + 1:] if a.held * b.held <= 0]
+    """Two runs about the balance, the one of less split first: the narrowest pair whose
+    splits bracket zero, or, with none, the two of least split."""
+    pairs = [(a, b) for k, a in enumerate(runs) for b in runs[k + 1:] if a.split * b.split <= 0]
     if pairs:
         pair = min(pairs, key=lambda pair: abs(pair[1].level - pair[0].level))
     else:
-        pair = sorted(runs, key=lambda run: abs(run.held))[:2]
-    return tuple(sorted(pair, key=lambda run: abs(run.held)))
+        pair = sorted(runs, key=lambda run: abs(run.split))[:2]
+    return tuple(sorted(pair, key=lambda run: abs(run.split)))
 
 
 def swing_admittance(y, swing):

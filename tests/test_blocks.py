@@ -39,35 +39,33 @@ def test_header_context_restores(monkeypatch):
     assert spice.os.environ["SIGNOFF_HEADER"] == "/a/header.spice"
 
 
-def emulation_table(held=1e-10, current=1e-7, swing=0.15, supply=0.45):
-    """Waveforms of an emulation: the current into XIN a cosine, the hold's current
-    `held` with a ripple, XOUT a sine about 0.2 V with a dip before the measured cycles,
-    VS with a ripple."""
+def emulation_table(mean=0.2, current=1e-7, swing=0.15, supply=0.45):
+    """Waveforms of an emulation: the current into XIN a cosine, XOUT a sine about `mean`
+    with a dip before the measured cycles, VS with a ripple."""
     time = np.linspace(0, blocks.EMULATION_CYCLES * blocks.PERIOD, 20001)
     phase = blocks.OMEGA * time
-    xout = 0.2 + swing * np.sin(phase)
+    xout = mean + swing * np.sin(phase)
     xout[time < blocks.EMULATION_FROM * blocks.PERIOD] -= 0.1
-    return {"time": time, "i(vsense)": -current * np.cos(phase),
-            "i(vhold)": held + 1e-9 * np.sin(phase), "v(xout)": xout,
+    return {"time": time, "i(vsense)": -current * np.cos(phase), "v(xout)": xout,
             "v(xdut.xcore.vs)": supply + 0.01 * np.sin(2 * phase)}
 
 
 def test_emulation_figures_of_known_waveforms():
     result = blocks.emulated(emulation_table(), 0.19)
     assert result.level == 0.19
-    assert result.held == pytest.approx(1e-10, abs=1e-13)
+    assert result.split == pytest.approx(0.01, abs=1e-5)
     assert result.into_in == pytest.approx(1e-7, rel=1e-4)
     assert result.out == pytest.approx(-0.15j, rel=1e-4)
     assert result.out_low == pytest.approx(0.05, abs=1e-5)
     assert result.out_high == pytest.approx(0.35, abs=1e-5)
     assert result.vs == pytest.approx(0.45, abs=1e-5)
-    swapped = blocks.emulated(emulation_table(held=-1e-10, current=-1e-7, swing=-0.15), 0.21)
-    assert swapped.held == pytest.approx(-1e-10, abs=1e-13)
+    swapped = blocks.emulated(emulation_table(current=-1e-7, swing=-0.15), 0.21)
+    assert swapped.split == pytest.approx(-0.01, abs=1e-5)
     assert swapped.into_in == pytest.approx(-1e-7, rel=1e-4)
     assert swapped.out == pytest.approx(0.15j, rel=1e-4)
 
 
-@pytest.mark.parametrize("vector", ["v(xdut.xcore.vs)", "i(vsense)", "i(vhold)"])
+@pytest.mark.parametrize("vector", ["v(xdut.xcore.vs)", "i(vsense)", "v(xout)"])
 def test_emulation_without_a_waveform_fails(vector):
     table = emulation_table()
     del table[vector]
@@ -135,17 +133,17 @@ def test_emulation_moves_its_level_only_on_a_transient_operating_point(tmp_path,
     assert len(names) == runs
 
 
-def held_emulation(balance):
-    """An emulation whose hold current falls through zero at `balance` volts."""
+def split_emulation(balance):
+    """An emulation whose XOUT mean crosses the level at `balance` volts."""
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
-        return blocks.Emulated(level, -2e-7 * (level - balance), 1e-7 * level, -1j * level,
+        return blocks.Emulated(level, -1.7 * (level - balance), 1e-7 * level, -1j * level,
                                level - 0.15, level + 0.15, 0.3 + level)
     return emulate
 
 
 @pytest.mark.parametrize("guess", [0.18, 0.23])
 def test_balanced_swing_interpolates_every_figure(monkeypatch, guess):
-    monkeypatch.setattr(blocks, "emulate", held_emulation(0.2))
+    monkeypatch.setattr(blocks, "emulate", split_emulation(0.2))
     swing = blocks.balanced_swing(".", 0.6, 1.8, 0, 0.15, guess, 0.5, None)
     assert swing.code == 0
     assert swing.level == pytest.approx(0.2, abs=1e-9)
@@ -154,13 +152,13 @@ def test_balanced_swing_interpolates_every_figure(monkeypatch, guess):
     assert list(swing.extremes) == pytest.approx([0.05, 0.35, 0.5], abs=1e-9)
 
 
-def test_balanced_swing_brackets_a_bending_current(monkeypatch):
+def test_balanced_swing_brackets_a_bending_split(monkeypatch):
     levels = []
 
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
         levels.append(level)
-        held = -2e-7 * (np.exp(30 * (level - 0.2)) - 1)
-        return blocks.Emulated(level, held, 0j, 0j, level - 0.15, level + 0.15, 0.4)
+        split = -0.02 * (np.exp(30 * (level - 0.2)) - 1)
+        return blocks.Emulated(level, split, 0j, 0j, level - 0.15, level + 0.15, 0.4)
 
     monkeypatch.setattr(blocks, "emulate", emulate)
     swing = blocks.balanced_swing(".", 0.6, 1.8, 32, 0.15, 0.16, 0.5, None)
@@ -173,30 +171,33 @@ def test_balanced_swing_stops_at_a_run_on_the_balance(monkeypatch):
 
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
         levels.append(level)
-        return held_emulation(0.2)(folder, name, vdd, vlogic, code, amplitude, level, supply,
-                                   plate_level)
+        return split_emulation(0.2)(folder, name, vdd, vlogic, code, amplitude, level, supply,
+                                    plate_level)
 
     monkeypatch.setattr(blocks, "emulate", emulate)
     swing = blocks.balanced_swing(".", 0.6, 1.8, 32, 0.15, 0.17, 0.5, None)
-    assert len(levels) == 3
+    assert len(levels) == 2
     assert swing.level == pytest.approx(0.2, abs=1e-9)
 
 
-def test_balanced_swing_takes_a_near_run_when_the_ring_hides_the_sign(monkeypatch):
-    helds = iter([-486e-12, -805e-12, -77e-12, -30e-12, -45e-12])
+def test_balanced_swing_takes_a_near_run_without_a_bracket(monkeypatch):
+    splits = iter([-8e-3, -13e-3, -1.5e-3, -1.0e-3, -1.1e-3])
 
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
-        return blocks.Emulated(level, next(helds), 0j, 0j, level - 0.1, level + 0.1, 0.23)
+        return blocks.Emulated(level, next(splits), 0j, 0j, level - 0.1, level + 0.1, 0.23)
 
     monkeypatch.setattr(blocks, "emulate", emulate)
+    levels = []
+    monkeypatch.setattr(blocks, "emulate", lambda *args: levels.append(args[6]) or emulate(*args))
     swing = blocks.balanced_swing(".", 0.6, 1.8, 0, 0.083, 0.129, 0.23, None)
+    # the run of least split, -1.0 mV, alone
+    assert swing.level == pytest.approx(levels[3])
     assert swing.out_low == pytest.approx(swing.level - 0.1)
-    assert swing.level < 0.129
 
 
-def test_balanced_swing_with_a_flat_current_fails(monkeypatch):
+def test_balanced_swing_with_a_flat_split_fails(monkeypatch):
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
-        return blocks.Emulated(level, 1e-9, 0j, 0j, 0.0, 0.3, 0.5)
+        return blocks.Emulated(level, 5e-3, 0j, 0j, 0.0, 0.3, 0.5)
 
     monkeypatch.setattr(blocks, "emulate", emulate)
     with pytest.raises(measure.MeasurementError):
