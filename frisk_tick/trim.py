@@ -22,8 +22,9 @@ class Load:
     amplitude falls as the code rises, so the step is not constant. Only differences
     between codes count, because the fit adds any common part to the shunt capacitance.
     The coefficients are fit_load of the model's codes 0-63 from its 25 C block runs
-    at tt, in the CI run of the core with the redrawn comparator (macro_trim.npz)."""
-    coefficients: tuple = (1.707e-12, 6.110e-15, 1.0533e-16, -4.2815e-19)
+    at tt, with the swings emulated at the end codes too (macro_trim.npz of a signoff sim
+    run of the model bench at tt)."""
+    coefficients: tuple = (1.5986e-12, 1.1559e-14, 2.1314e-17, -2.5338e-20)
 
     def capacitance(self, code):
         return sum(c * code ** power for power, c in enumerate(self.coefficients))
