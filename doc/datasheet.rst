@@ -157,8 +157,8 @@ extracted core and the schematic banks at each row's corner.
    * - duty cycle
      - 51.79 % at tt 25 C; 51.30 to 54.19 % over the corners (ff 0 C);
        46.1 to 56.3 % with the pins forced at 88 and 206 mV; over 16
-       mismatch samples a corner 43.1 to 80.2 %, and one sample at tt 0 C
-       with no clock (the ``duty_mismatch`` row, pending)
+       mismatch samples a corner 40.9 to 86.5 %, and sample 2 with no clock
+       at 88 mV at tt 0 C and ss 0 C (the ``duty_mismatch`` row, pending)
      - ``oscillate`` (CI); ``duty`` (CI, and ``signoff sim`` without
        mismatch)
    * - power of the whole macro
@@ -169,19 +169,20 @@ extracted core and the schematic banks at each row's corner.
      - 32.2 nW at tt, 26.4 nW at ss, 40.5 nW at ff
      - ``core_power`` (CI, ``signoff run signoff/frisk_core.toml``)
    * - trim range about code 32
-     - +66.8 to +113.4 ppm up, -75.9 to -102.3 ppm down over the corners
+     - +96.4 to +125.2 ppm up, -77.1 to -101.6 ppm down over the corners
        (least at ff 0 C); the rows ask for 100 ppm
      - ``model`` (CI)
    * - trim step
-     - 1.59 to 3.92 ppm between adjacent codes, monotonic
+     - 2.24 to 4.30 ppm between adjacent codes, monotonic
      - ``model`` (CI)
    * - error after trim, Lm -80 to +80 ppm
-     - 2.8 ppm at ff 0 C to 38.6 ppm at ff 70 C; 9.6 ppm at tt 0 C
+     - 3.4 ppm at ff 0 C to 27.1 ppm at ff 70 C; 5.2 and 15.4 ppm at tt 0
+       and 70 C
      - ``model`` (CI)
    * - model against the transistors, code 32
-     - 2.40 ppm at tt 25 C: -13.38 ppm from the model at the window's 166 mV
-       fundamental against -10.98 ppm from the transient; the model's steady
-       state is 187.4 mV and -31.05 ppm
+     - 19.77 ppm at tt 25 C: -30.75 ppm from the model at its own steady
+       swing, 187.1 mV, against -10.98 ppm from the transient at a 166 mV
+       fundamental; at that fundamental the model gives -13.32 ppm
      - ``agreement`` (CI)
    * - pin load at code 32
      - C1 3.60 pF, C2 2.92 pF, 127 fF between the pins at tt; small-signal
@@ -224,18 +225,26 @@ The ``model`` bench measures, at the row's corner and again at 25 C:
   pulling, and pushing from the two rails);
 * one bank's capacitance with every switch off and each bit's added
   capacitance with its switches on, from the bank's netlist;
-* Y at code 32 at three to five XIN swings, with the crystal's current
-  emulated: XIN is driven by a sine and the current that the source gives
-  XIN is drawn out of XOUT, at the level where XOUT's mean equals XIN's.
-  Y11 and Y21 are fitted to each swing; Y12 and Y22 stay small-signal.
+* Y at code 32 at three to five XIN swings that bracket the steady
+  amplitudes of codes 0, 32 and 63, and Y at codes 0 and 63 at their own
+  steady amplitudes, with the crystal's current emulated: XIN is driven by a
+  sine and the current that the source gives XIN is drawn out of XOUT, so
+  XOUT finds its own swing and mean, and the level is found where XOUT's
+  mean equals XIN's, as the pseudo-resistor requires. Y11 and Y21 are
+  fitted to each swing; Y12 and Y22 stay small-signal.
 
-The emulated margin reads high: at tt 25 C it reaches one at about 173 mV,
-where the transient's envelope stops at 161 mV. The frequency falls about
-0.9 ppm per mV of swing, so the model's steady clock at code 32 lies about
-15 ppm below the transient's, and ``agreement`` compares the two at the
-transient window's own swing. Period jitter is estimated as sqrt(2) times
-the rms noise across the pins over the slope of their difference at the
-crossing (``jitter``).
+A code between 32 and an end code takes the code-32 swings with its banks'
+capacitance added, plus the end code's emulated difference weighted
+linearly in the code, so the end codes are exact at their own swings. The
+bench prints, at codes 0, 32 and 63, the steady swing, XOUT's trough above
+VSS and its peak below VS, the clock's slope against the swing, and the
+linear-limit drift from 25 C (the pins' small-signal change with Gm lowered
+to the sustaining value, as an ideal amplitude loop would leave it), split
+by pin element. ``agreement`` compares the model at its own steady amplitude
+with the oscillate transient, and prints both amplitudes and the model at
+the window's amplitude. Period jitter is estimated as sqrt(2) times the rms
+noise across the pins over the slope of their difference at the crossing
+(``jitter``).
 
 Trim procedure
 --------------

@@ -671,8 +671,11 @@ gives 46.1 to 56.3 % without mismatch at every corner, 0 and 70 C, and 43.1 to
 sample at tt/0 C has no clock at either amplitude: CMP falls only from 1.79 to
 0.69 V in the half period and turns back, and buffer stage 1 trips at about
 0.52 V, so CLK stays high (a copy of that sample's deck with the nodes
-written out). At ff/0 C, 48 samples give 41.8 to 80.2 %; a scratch copy with
-the amplifier's 25/1 um pMOS back gives 46.8 to 64.3 % on the same seeds.
+written out). The CI runs since give 40.9 to 86.5 % over the 16 samples,
+and sample 2 without a clock at 88 mV at tt/0 C and ss/0 C but at 64.7 and
+86.5 % at 206 mV (clean-clone CI, ``duty``). At ff/0 C, 48 samples give 41.8
+to 80.2 %; a scratch copy with the amplifier's 25/1 um pMOS back gives 46.8
+to 64.3 % on the same seeds.
 The two extractions order the devices differently, so each sample draws
 other values for the comparator, and whether the amplifier or the draw order
 makes the difference was not separated.
@@ -1029,7 +1032,9 @@ on the extracted core). Near the steady swing XOUT rises past VS at its peaks,
 where the amplifier's pMOS conducts backwards, and the input devices' gate
 capacitance rises toward Cox at XIN's peaks. Both load the pins with the
 amplitude, and the frequency falls by about 0.9 ppm per mV (``make
-window-later``), which small-signal admittances cannot show.
+window-later``), which small-signal admittances cannot show. (The review
+of the model and trim later put most of it in XOUT's trough at VSS, where
+MN0 enters triode: design review, finding 32.)
 
 The second attempt forced both pins with sines and fitted Y11 and Y21 to their
 fundamental currents, iterating the pin ratio that a two-terminal crystal
@@ -1056,9 +1061,10 @@ macro's nonlinear currents, which a crystal's motional branch does not carry.
 A resonant filter of Q = 10 in the copied current removed them, moved the
 frequency by +2.7 ppm and the margin by -0.08 at 156 mV (scratch run, tt/25
 C), and needed twice the cycles, so it explains little of the bias and is not
-used. The agreement bench therefore compares the model with the transient at
-the window's own XIN fundamental, and prints the model's steady amplitude and
-frequency beside it.
+used. The agreement bench then compared the model with the transient at the
+window's own XIN fundamental; it now compares the model at its own steady
+amplitude (design review, finding 34), and XOUT's mean is held through an
+inductor (Emulation with the loop, below).
 
 Model pushing at ss/0 C
 -----------------------
@@ -1160,3 +1166,192 @@ run of the redrawn core). On the same pins the worst error went from 38.1 to
 model``): the old table's wrong shape happened to lean against the drift.
 The refitted table stands, since it is the one the typical macro has at
 25 C.
+
+The model then emulated swings at codes 0 and 63 too, and the effective load
+of the typical macro at 25 C changed shape again: its step grew from 6.1 to
+11.6 fF a code near code 0. The cubic was fitted once more (``trim.fit_load``
+of the model's 25 C pins at tt, ``signoff sim ... model``). On the same pins
+the worst error went from 26.1 to 27.1 ppm at ff/70 C, and from 22.0 to 15.4
+ppm at tt/70 C, 20.5 to 8.7 ppm at ss/0 C and 11.1 to 5.2 ppm at tt/0 C; at
+25 C alone it is at most 3.2 ppm (ss).
+
+Detector gate at the release
+----------------------------
+The amplitude loop's detector gate DET is coupled to XIN by a 0.8 pF MIM and
+held at the reference's level only through a back-to-back pMOS pair (then
+0.42/4 um), so it kept whatever level the release gave it for far longer
+than any run. The
+first oscillate release set XIN, XOUT and VS and left DET to the operating
+point: at the bottom of XIN's swing the operating point put DET at its bias,
+so once XIN rose DET sat about the coupled share of the swing above it, the
+detector took the whole feed and VS collapsed (scratch run, tt/25 C). DET was
+then released as far below its bias as its share of XIN lay below XIN's
+mean, with the share (0.81 on the extracted core) taken from an AC run of the
+macro.
+
+Block runs with the loop
+------------------------
+The large-signal block runs drive copies of the amplifier, its mirror and the
+loop with sines at seven amplitudes and three levels. With the loop's nearly
+floating detector gate in each copy, the operating point of the 21 copies at
+ss/0 C ran through Newton, dynamic and true gmin stepping past 3 min without
+an answer, with or without ``.nodeset`` on the gate; one copy alone takes
+0.4 s, six 3.4 s, seven did not finish in 30 s (scratch decks). Each
+amplitude had its own run of three copies while the loop was in.
+
+Emulation with the loop
+-----------------------
+The model emulates the crystal's current: XIN is driven by a sine and the
+source's current is drawn out of XOUT. With the loop in the macro, VS settles
+over about 15 periods once the feed is set, and XOUT's mean, which the first
+emulation left free, followed it, so the level at which XOUT's mean equals
+XIN's moved from run to run. A servo on the level within the run
+limit-cycled with VS (scratch runs, tt/25 C). XOUT's
+mean was then held at the level through a 10 kH inductor, 2 Gohm at the clock,
+and the level was where the inductor's mean current is zero. The inductor
+rings with XOUT's load over about 35 periods, so the emulation measures 35
+periods after 20, and its mean keeps about 10 pA of that ring. Once the loop
+was out, the hold proved wrong for the macro as it stands: at tt/25 C it put
+the model's clock at the window's swing at -36.8 ppm, against -13.4 ppm with
+XOUT free and -10.98 ppm from the transient (``agreement``), as its ring
+moves XOUT's clipping at VSS. The emulation leaves XOUT's mean free again,
+over 14 periods as before, and keeps the level search below.
+
+The hold's mean current bent with the level, so one secant from two runs
+5 mV apart often landed on the same side (ss/0 C: 79 mV at XIN, -2.05,
+-2.64 and -0.68 nA at 185.7, 190.7 and 168.6 mV). The search now keeps the
+narrowest bracket, takes the balance in it from a parabola through three
+runs, stops within a 10 mV bracket or a run close enough to the balance,
+and takes the nearest run when no bracket is found within a set limit; at
+most five runs a swing, each started where the block runs move the balance
+with the swing. At tt/0 C emulations' operating points fell back to
+transient ones at scattered levels; a few opening steps now find that in
+seconds, and the level moves by +0.5, -1, +2, -2 and +3 mV in turn, the
+figures carrying the level that ran.
+
+Release with the loop
+---------------------
+The oscillate release takes the pins' level, VS and the zero-growth
+amplitude from block runs of the amplifier, mirror and loop. Three faults
+showed at tt on the core with the shorter amplifier nMOS (``signoff sim``,
+extracted):
+
+* The block runs' schematic loop put 0.836 of XIN's swing on DET, the drawn
+  one 0.811, and with most of the feed taken near the steady swing that 3 %
+  moved VS by 13 mV (218.9 against 205.5 mV at tt/25 C). The block runs then
+  drove the loop's input at the macro's share over the schematic's, from an
+  AC run of each.
+* The block runs' amplitudes stood 40 mV apart, set for the swings before
+  the loop; the loop's feed falls from most to none between about 80 and
+  120 mV, so the describing-function amplitude read 118.7 mV at tt/0 C and
+  both growth probes above it shrank. The amplitudes were then 10 mV apart
+  from 60 to 110 mV (85.0 mV at tt/0 C), and the growth probes, each at the
+  block runs' level and VS for its own amplitude, went on 1.2 times lower or
+  higher, three more at most, until two bracketed zero growth.
+* At tt/70 C the window's swing held (-0.04 % growth) but the pins' split
+  drifted 1.73 mV, past its 0.5 mV gate. DET's mean fell 1.4 mV below the
+  reference over the window and VS rose 2.5 mV with it: the back-to-back
+  0.42/4 um pair that biases DET rectifies DET's 70 mV swing, and with so
+  little leakage it settles over about 1000 periods. A 0.42/0.5 um pair
+  passed tt/70 C (0.38 mV) but drifted 2.09 mV at ss/70 C. Driven alone
+  (scratch decks, DET's network with XIN a sine), a pair settles within the
+  window's start only at the hot, fast corners and hardly moves at ss/0 C;
+  between them it drifts through the window. 4/0.35 um settles within about
+  10 periods at ss/70 C, 20 at tt/0 C and 350 at ss/0 C, and takes 0.4 % of
+  DET's swing at ff/70 C; in the macro at ss/70 C DET then sits 0.2 mV
+  below the reference after 10 periods and VS moves 0.4 mV over the window
+  (scratch run of the window's deck). The stronger pair also let the
+  release's operating point converge at ss/0 C, where every nudged release
+  of the weaker pair fell back to a transient one. But with it the
+  rectified DET sat lower, the loop took less feed and the swing rose to
+  120 mV at tt/70 C and ff/70 C, and the windows at tt/25 C, tt/0 C, ff/0
+  C, ss/0 C and ss/70 C drifted 5.45, 2.45, 5.87, 0.67 and 0.65 mV in the
+  split (``oscillate`` at every corner, ``signoff sim``); only tt/70 C and
+  ff/70 C passed. No size of the pair settles DET both within the window's
+  start and without taking the swing at every corner, since its leakage
+  spans three orders over them.
+
+The block runs' matched share, their denser amplitudes and the growth
+probes' bracketing served only the loop and went out with it; ``oscillate``
+releases as before.
+
+Trim rows with the amplitude loop
+---------------------------------
+Without a loop the amplifier's swing grew until XOUT clipped at VSS and VS,
+and that clipping set part of the clock (design review, finding 32). The
+loop ``frisk_agc`` steals feed from VS as XIN's swing grows: a detector of
+three 4/4 um lvt units, each a copy of a reference diode on 1.25 nA, whose
+gate DET carries 0.81 of XIN's swing through a 0.8 pF MIM and returns to the
+reference through a back-to-back pMOS pair. The feed grew from five to eight
+10/8 um mirror units (10 nA), so that the detector's 3.75 nA at rest leaves
+the amplifier 6.25 nA, the earlier feed. The detector's mean rises as
+I0(swing/n UT), and the amplitude settles where the amplifier keeps just the
+current that sustains the crystal. A single detector unit let the swing
+reach 106.7 mV at tt/25 C with XOUT still at the rails (schematic, scratch
+oscillate run), so three stand.
+
+Each attempt ran the ``model`` bench at ff with the row at 70 C and the
+trim at 25 C, and at ff/0 C, on the extracted core with schematic banks
+(``signoff sim``). Code 32, ff/70 C: the swing at XIN, XOUT's trough above
+VSS and its peak below VS, and how the clock at code 32 moves from 25 to
+70 C, split into the linear limit (the pins' small-signal change) and the
+large-signal rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Range at ff/0 C
+     - Range and trimmed error at ff/70 C
+     - Linear-limit drift at codes 0, 32, 63
+     - Swing, trough, headroom
+     - Code 32 from 25 to 70 C: linear, large-signal
+   * - A: loop, 3 detector units, fixed load 20.5 and 23 um
+     - +160.6, -113.1 ppm
+     - +141.1, -100.8 ppm; 42.3 ppm
+     - -14.7, -10.0, -7.3 ppm
+     - 68.4 mV; -5.3 and -0.4 mV
+     - -10.0 and -25.5 ppm
+   * - B: A with the fixed load 6 and 32 um (C2 above C1)
+     - +167.7, -114.7 ppm
+     - +141.8, -100.4 ppm; 44.4 ppm
+     - -8.9, -7.0, -5.6 ppm
+     - 81.2 mV; +3.3 and +7.0 mV
+     - -7.0 and -30.2 ppm
+   * - C: B with the amplifier nMOS at 11/0.5 um fingers, fixed load 20 and 30 um
+     - not run
+     - +153.5, -108.2 ppm; 20.9 ppm
+     - -4.9, -3.6, -2.8 ppm
+     - 83.4 mV; -2.5 and +0.2 mV
+     - -3.6 and -11.3 ppm
+
+The loop removed the range's compression: the swing now changes by only
+about 10 mV from code 0 to code 63, and the range at ff/0 C, 66.8 and 75.9
+ppm before the loop, is met in every attempt. The drift is not. With C2
+above C1 in B, XOUT's swing fell to about 0.7 of XIN's and the linear-limit
+drift shrank, but the loop then let XIN swing higher, so XOUT still reached
+its rails at 70 C and the large-signal part grew. In C the amplifier's nMOS
+keep their W/L at a quarter of the gate area, 11/0.5 um fingers in place of
+15/1 um; in the linear limit the drift at ff/70 C fell from -10.1 to -3.3
+ppm at code 32 (schematic, small-signal pins at 25 and 70 C). That fits
+the path that finding 33 names, the channel of MN0 coupling the internal
+node N to XOUT as it nears triode, but N's capacitance itself was not
+probed. Shorter pMOS (0.35 um) lowered VS so far that the pins at ff/70 C on
+0.55 V had no sustaining transconductance (same schematic runs). What
+remains at ff/70 C is VS: about 145 mV at the steady swing there, against
+190 mV at 25 C, so an 83 mV swing at XIN still takes XOUT to both rails, and
+the loop holds the swing, not the room.
+
+The loop is not in the macro. Its detector gate needs a DC path that
+settles it within a few periods at every corner and still passes XIN's swing
+at the clock; a leakage-biased pMOS pair does neither across the corners
+(Release with the loop, above), so at most corners the oscillate bench could
+not reach a steady window and would have given no clock, duty or power, all
+rows that the macro without the loop meets. The core, the amplifier and the
+fixed load are as before the attempts, and ``trim_up``, ``trim_down`` and
+``trimmed_error`` stay pending with the mechanism of finding 32. The next
+loop needs a detector bias that tracks the corners, for instance a pMOS
+whose gate is set by a replica carrying a fixed fraction of the mirror's
+current, so that its conductance, and with it the settling, follows that
+current rather than the leakage; with it, the attempts above say the range
+is met and C's nMOS halve the drift.

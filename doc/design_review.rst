@@ -7,7 +7,9 @@ from a reading of the plan and the specification (17 to 19), and a third
 from a review of the first cut as built (11 to 16). The move of the amplifier's
 pMOS wells to IREF had one fresh reviewer of its own, given only the
 specification and the changed plan (20 to 26). A review of the drawn core,
-with its extracted netlist and a CI run, added 27 to 31. The last column
+with its extracted netlist and a CI run, added 27 to 31, and a review of the
+model and trim, which split the model's clock into its pin elements, added
+32 to 36. The last column
 names the bench or run that covers each finding. Figures marked "extracted"
 come from runs on the drawn core; the runs outside CI are make targets, each
 named where it is used, and ``signoff/pending`` holds what is still open.
@@ -297,8 +299,9 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        100 kohm at 88 and 206 mV, the least and greatest steady amplitudes,
        and gives 46.1 to 56.3 % over the corners at 0 and 70 C (``signoff
        sim``); ``oscillate`` gives 51.3 to 54.2 % (CI). The project row
-       ``duty_mismatch`` runs it on 16 samples at every corner: 43.1 to
-       80.2 %, and one sample at tt/0 C has no clock, so it stands pending.
+       ``duty_mismatch`` runs it on 16 samples at every corner: 40.9 to
+       86.5 %, and sample 2 has no clock at 88 mV at tt/0 C and ss/0 C, so
+       it stands pending (CI).
        The comparator's edges stay slow at 2.5 nA, and its mirrors set the
        spread (design failures, comparator output and buffer redrawn; Duty
        under mismatch).
@@ -351,7 +354,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        the core's extraction with its parallel fingers merged and a bank
        with one multiplied instance per bit, 4.7 times faster with the
        periods equal within 0.003 ppm, and ``make check`` took 948 s, then
-       918 s and 817 s (design failures, CI time).
+       918 s and 817 s, and 1019 s with the model's end-code swings (design
+       failures, CI time).
      - Wall time of ``make check``, printed by ``.ci/run``.
    * - 31
      - The long-window run (``make window-later``), ten oscillate windows,
@@ -365,6 +369,60 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        11 min and gives 3.4 ppm, bound 6.8 ppm (design failures, The window
        against the steady state).
      - ``make window-later``.
+   * - 32
+     - The trim range was compressed by the amplifier's clipping, not by the
+       banks: at ff/0 C and code 32 the quadrature of Y21 and the lost Gm
+       pulling gave -54.4 and -20.5 ppm of the model's -84.6 ppm large-signal
+       shift; XOUT, swinging 1.24-1.38 times XIN with C1 above C2, bottomed
+       at VSS, where MN0 went into triode. The pending note named XOUT rising
+       past VS instead.
+     - high
+     - Not fixed in the macro. An amplitude loop that takes feed from VS as
+       XIN's swing grows met the range at every point it ran (ff/0 C: +160.6
+       and -113.1 ppm), but its detector gate's leakage-biased DC path
+       drifted through the oscillate window at five of seven points, so the
+       loop is out (design failures, Trim rows with the amplitude loop;
+       Release with the loop). The mechanism is corrected in
+       ``signoff/pending`` and README. The model bench prints the steady
+       swing, XOUT's trough and headroom and the clock's slope at codes 0,
+       32 and 63.
+     - ``trim_up``, ``trim_down`` (``model``, pending).
+   * - 33
+     - The pins drift with temperature even in the linear limit: at ff from
+       25 to 70 C, -15.2 ppm at code 0 and -10.3 ppm at code 32, in Im Y22
+       and Im Y12, as the stacks leave saturation on a VS of about 180 mV.
+     - high
+     - Not fixed in the macro. With the loop, C2 above C1 took the drift at
+       code 32 to -7.0 ppm and the amplifier's nMOS at 11/0.5 um fingers
+       (the same W/L, a quarter of the gate area) to -3.6 ppm (ff/70 C,
+       ``signoff sim``, extracted); both went out with the loop, since
+       without it the swing, not the pins, sets most of the drift.
+     - ``trimmed_error`` (``model``, pending); the model bench prints the
+       linear-limit drift at codes 0, 32 and 63 and its split.
+   * - 34
+     - ``model_agreement`` read the model at the transient's amplitude, so
+       it passed while the model's own steady state lay 20 ppm away; the
+       large-signal pins were emulated only at code 32.
+     - high
+     - The agreement bench compares the model at its own steady amplitude
+       and prints both amplitudes and the model at the window's; the model
+       emulates swings at codes 0 and 63 too, each at its own steady
+       amplitude, with a correction linear in the code.
+     - ``model_agreement`` (``agreement``).
+   * - 35
+     - One fixed-seed mismatch sample silences the clock at 88 mV, and the
+       record understates the duty spread.
+     - high
+     - Taken up with the comparator's sizing for mismatch, after the loop,
+       since the loop changes the swings that the comparator sees.
+     - ``duty_mismatch`` (pending).
+   * - 36
+     - Records out of step with the runs: the duty figures, and the bank's
+       units multiplied by m, so each bit's copies share one mismatch draw,
+       which no document states.
+     - medium
+     - Taken up with finding 35.
+     - Review of the records.
 
 Range crossings
 ---------------

@@ -39,8 +39,9 @@ it.
 
 All figures are on the extracted core, with the banks and fixed MIMs as
 schematics, from the CI run of `make check` on a clean clone with an empty
-HOME (817 s, 14 min, on 8 cores; the figures equal the run before it,
-which took 918 s). Every simulation runs with `vntol=1e-10`.
+HOME (1019 s, 17 min, on 8 cores; the transistor rows equal the runs before
+it, and the model's rows come from its swings emulated at codes 0, 32 and
+63). Every simulation runs with `vntol=1e-10`.
 The trim rows come from the Python model, whose pins and banks are block runs
 at each row's corner. What is not met or not built stands in
 `signoff/pending`.
@@ -58,13 +59,13 @@ at each row's corner. What is not met or not built stands in
 | power | at most 150 nW | 54.9 nW | oscillate, tt 25 C |
 | clock_corners | +/-200 ppm | -49.43 to +28.79 ppm | oscillate, every corner, 0 and 70 C |
 | duty | 40-60 % | 51.30 to 54.19 % | oscillate, every corner, 0 and 70 C |
-| duty_mismatch (project row) | 40-60 % | not measured: one of 16 samples has no clock at tt 0 C, missed | duty, 16 samples, every corner, 0 and 70 C |
-| trim_up | at least 100 ppm | 66.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_down | at least 100 ppm | 75.9 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_step | at most 9 ppm | 3.92 ppm worst | model, every corner, 0 and 70 C |
-| trim_monotonic | at least 0 ppm | 1.59 ppm least step | model, every corner, 0 and 70 C |
-| trimmed_error | at most 5 ppm | 38.6 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
-| model_agreement | at most 5 ppm | 2.40 ppm (model -13.38, transient -10.98 ppm) | agreement, tt 25 C |
+| duty_mismatch (project row) | 40-60 % | not measured: sample 2 has no clock at 88 mV at tt 0 C and ss 0 C; the other runs 40.9 to 86.5 %, missed | duty, 16 samples, every corner, 0 and 70 C |
+| trim_up | at least 100 ppm | 96.4 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_down | at least 100 ppm | 77.1 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_step | at most 9 ppm | 4.30 ppm worst | model, every corner, 0 and 70 C |
+| trim_monotonic | at least 0 ppm | 2.24 ppm least step | model, every corner, 0 and 70 C |
+| trimmed_error | at most 5 ppm | 27.1 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
+| model_agreement | at most 5 ppm | 19.77 ppm (model -30.75 ppm at its own 187.1 mV, transient -10.98 ppm at 166 mV), missed | agreement, tt 25 C |
 | min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
 | jitter (stretch) | none | 1.14 ns, an estimate | jitter, tt |
 
@@ -73,18 +74,28 @@ planted layout fault and its power row. The pseudo-resistor fault (wells on
 VSS) fails `pin_split`, and a bank unit wired to the wrong bit fails
 `trim_monotonic` (its least step reads -2.6 to -3.9 ppm in the model).
 
-The model misses three trim rows. Near its steady swing the amplifier's XOUT
-rises past VS, and the clock falls about 0.9 ppm per mV of swing; the swing
-grows as the code falls, which compresses the trim range, and shrinks as the
-temperature rises, which moves the trimmed clock. Larger bank units widen
-the range but raised pushing at ss 0 C past 5 ppm with the amplifier's
-earlier 25/1 um pMOS. The attempts are in doc/design_failures.rst. The
+The model misses three trim rows. Near its steady swing XOUT, which swings
+1.2 to 1.4 times XIN because C1 exceeds C2, bottoms at VSS: MN0 enters
+triode and its quadrature current acts as a C2 that grows with the swing, so
+the amplifier's swing, not only the crystal and the load, sets part of the
+clock. The swing grows as the code falls, which compresses the trim range,
+and shrinks as the temperature rises, which moves the trimmed clock. An
+amplitude loop that takes feed from VS as the swing grows met the range in
+three recorded attempts, but its detector's bias, a leakage-biased pMOS
+pair, drifted through the oscillate window at five of seven points, so it is
+not in the macro; the attempts are in doc/design_failures.rst. The
 oscillate window at tt 25 C lies about 3.4 ppm above the steady clock (bound
-6.8 ppm, `make window-later`).
+6.8 ppm, `make window-later`). `model_agreement` now compares the model at
+its own steady swing, and misses: the emulation's large-signal margin reads
+high, so the model's swing settles 21 mV above the transient's, where the
+clock is 20 ppm lower; at the window's swing the two agree within 2.4 ppm.
+Filtering the source's harmonics explained little of that margin, and its
+cause is not found yet.
 
-The duty under mismatch is missed: on the `duty` bench one sample of 16 at
-tt 0 C has no clock at 88 mV, as the comparator's output, slewing on 2.5 nA,
-stops above buffer stage 1's trip, and the others spread from 43.1 to 80.2 %.
+The duty under mismatch is missed: on the `duty` bench sample 2 of 16 has
+no clock at 88 mV at tt 0 C and ss 0 C, as the comparator's output, slewing
+on 2.5 nA, stops above buffer stage 1's trip, and the other runs spread from
+40.9 to 86.5 %.
 The macro draws 54.9 nW at tt 25 C, under the 55 nW design target of the
 architecture but over the 45 nW aimed at, and 87.2 nW at ff 70 C. Both stand
 in `signoff/pending` with their causes.
