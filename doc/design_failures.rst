@@ -1288,7 +1288,10 @@ the amplifier 6.25 nA, the earlier feed. The detector's mean rises as
 I0(swing/n UT), and the amplitude settles where the amplifier keeps just the
 current that sustains the crystal. A single detector unit let the swing
 reach 106.7 mV at tt/25 C with XOUT still at the rails (schematic, scratch
-oscillate run), so three stand.
+oscillate run), so three stood. Released 20 % below and above its zero
+growth at tt/25 C (attempt C below with the 0.42/4 um bias pair, a run of the
+window's bench that went out with the loop), the envelope grew 0.23 % and
+shrank 1.72 % per 100 periods, so it turned toward the steady swing.
 
 Each attempt ran the ``model`` bench at ff with the row at 70 C and the
 trim at 25 C, and at ff/0 C, on the extracted core with schematic banks
