@@ -1224,10 +1224,11 @@ narrowest bracket, takes the balance in it from a parabola through three
 runs, stops within a 10 mV bracket or a run close enough to the balance,
 and takes the nearest run when no bracket is found within a set limit; at
 most five runs a swing, each started where the block runs move the balance
-with the swing. At tt/0 C emulations' operating points fell back to
-transient ones at scattered levels; a few opening steps now find that in
-seconds, and the level moves by +0.5, -1, +2, -2 and +3 mV in turn, the
-figures carrying the level that ran.
+with the swing. With the hold and the loop, emulations' operating points
+fell back to transient ones at scattered levels at tt/0 C, and a few opening
+steps with the level moved by +0.5 to +3 mV got past them; with XOUT free
+none of the 363 emulations of the clean-clone CI run fell back, so that
+retry went out again, and a fallback fails the run as before.
 
 Release with the loop
 ---------------------

@@ -28,9 +28,6 @@ LEVEL_SPACING = 1e-3
 LEVEL_RUNS = 5
 OUT_SWING = 1.1
 EMULATION_VECTORS = ("i(vsense)", "v(xout)", "v(xdut.xcore.vs)")
-LEVEL_NUDGES = (0.0, 0.5e-3, -1e-3, 2e-3, -2e-3, 3e-3)
-# a run of a few steps finds a failing operating point in seconds
-OPENING_STEPS = 20
 
 
 @contextmanager
@@ -110,28 +107,7 @@ def rail_admittance(folder, vlogic, rail):
 def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
     """The macro at the code with XIN forced by a sine about `level` and the current that the
     source gives XIN taken out of XOUT, as a two-terminal crystal would carry it. XOUT finds
-    its own swing and mean. Returns the figures over the measured cycles (Emulated).
-    A run of a few steps comes first; where its operating point falls back to a transient
-    one, as newton's does at scattered levels (tt/0 C), the level moves by each of
-    LEVEL_NUDGES in turn, and the figures carry the level that ran."""
-    for nudge in LEVEL_NUDGES:
-        deck = emulation_deck(f"{name}_opening", vdd, vlogic, code, amplitude, level + nudge,
-                              supply, plate_level, OPENING_STEPS * EMULATION_STEP)
-        try:
-            spice.run(deck, folder, f"{name}_opening")
-        except spice.SimulationError as error:
-            if "transient op" not in str(error).lower() or nudge == LEVEL_NUDGES[-1]:
-                raise
-            print(f"note: {name}'s operating point not found {nudge * 1e3:+g} mV from its level")
-            continue
-        deck = emulation_deck(name, vdd, vlogic, code, amplitude, level + nudge, supply,
-                              plate_level, EMULATION_CYCLES * PERIOD)
-        spice.run(deck, folder, name)
-        return emulated(spice.read_table(Path(folder) / f"{name}.txt"), level + nudge)
-
-
-def emulation_deck(name, vdd, vlogic, code, amplitude, level, supply, plate_level, stop):
-    """The deck of one emulation (emulate) that runs to `stop`."""
+    its own swing and mean. Returns the figures over the measured cycles (Emulated)."""
     # the sine's envelope rises over the first cycle, so the start is a plain bias point
     ramp = f"min(time/{PERIOD}, 1)"
     lines = (oscillate.preamble("crystal current emulated", vdd, vlogic)
@@ -147,16 +123,18 @@ def emulation_deck(name, vdd, vlogic, code, amplitude, level, supply, plate_leve
         lines += [f".ic v(xdut.xbank_{bank}.plate{bit})={plate_level(swing)}" for bit in off]
     saved = " ".join(EMULATION_VECTORS)
     lines += [".control", "set num_threads=1", f"save {saved}",
-              f"tran {EMULATION_STEP} {stop} 0 {EMULATION_STEP}",
+              f"tran {EMULATION_STEP} {EMULATION_CYCLES * PERIOD} 0 {EMULATION_STEP}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"wrdata {name}.txt {saved}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    spice.run("\n".join(lines) + "\n", folder, name)
+    return emulated(spice.read_table(Path(folder) / f"{name}.txt"), level)
 
 
 @dataclass
 class Emulated:
-    """One emulation over its measured cycles: the level, XOUT's mean less the level, the phasors of the current into XIN and of V(XOUT), XOUT's least and greatest value
-    and VS's mean."""
+    """One emulation over its measured cycles: the level, XOUT's mean less the level, the
+    phasors of the current into XIN and of V(XOUT), XOUT's least and greatest value and
+    VS's mean."""
     level: float
     split: float
     into_in: complex
@@ -221,23 +199,20 @@ def balanced_swing(folder, vdd, vlogic, code, amplitude, guess, supply, plate_le
             level = guess + runs[0].split / -SPLIT_SLOPE
             continue
         first, second = nearest_balance(runs)
+        bracket = first.split * second.split < 0
         if abs(first.split) <= SPLIT_TOLERANCE or (
-                first.split * second.split < 0 and abs(second.level - first.level) <= LEVEL_BRACKET):
+                bracket and abs(second.level - first.level) <= LEVEL_BRACKET):
             break
-        if first.split * second.split > 0:
-            second = spaced(runs, first)
         if first.split == second.split:
             raise measure.MeasurementError("XOUT's mean does not follow the level")
         slope = (second.split - first.split) / (second.level - first.level)
         level = float(np.clip(first.level - first.split / slope, guess - LEVEL_REACH,
                               guess + LEVEL_REACH))
-        if first.split * second.split < 0:
+        if bracket:
             # inside a bracket, clear of its ends, where a bending split would hold it
             low, high = sorted((first.level, second.level))
             level = float(np.clip(level, low + 0.2 * (high - low), high - 0.2 * (high - low)))
     first, second = nearest_balance(runs)
-    if first.split * second.split > 0:
-        second = spaced(runs, first)
     if abs(first.split) <= SPLIT_TOLERANCE or (first.split * second.split > 0
                                              and abs(first.split) <= SPLIT_LIMIT):
         weight = 0.0
@@ -275,25 +250,21 @@ def bent_weight(runs, first, second, weight):
     return (inside[0] - first.level) / (second.level - first.level)
 
 
-def spaced(runs, first):
-    """The run that best pairs with `first` for a slope: of those LEVEL_SPACING or more from
-    it, the one of least split, else the farthest; a slope over less is noise."""
-    others = [run for run in runs if run is not first]
-    apart = [run for run in others if abs(run.level - first.level) >= LEVEL_SPACING]
-    if apart:
-        return min(apart, key=lambda run: abs(run.split))
-    return max(others, key=lambda run: abs(run.level - first.level))
-
-
 def nearest_balance(runs):
     """Two runs about the balance, the one of less split first: the narrowest pair whose
-    splits bracket zero, or, with none, the two of least split."""
+    splits bracket zero, or, with none, the run of least split and its partner for a
+    slope, the run of least split LEVEL_SPACING or more from it (else the farthest), as a
+    slope over less is noise."""
     pairs = [(a, b) for k, a in enumerate(runs) for b in runs[k + 1:] if a.split * b.split <= 0]
     if pairs:
         pair = min(pairs, key=lambda pair: abs(pair[1].level - pair[0].level))
-    else:
-        pair = sorted(runs, key=lambda run: abs(run.split))[:2]
-    return tuple(sorted(pair, key=lambda run: abs(run.split)))
+        return tuple(sorted(pair, key=lambda run: abs(run.split)))
+    first = min(runs, key=lambda run: abs(run.split))
+    others = [run for run in runs if run is not first]
+    apart = [run for run in others if abs(run.level - first.level) >= LEVEL_SPACING]
+    if apart:
+        return first, min(apart, key=lambda run: abs(run.split))
+    return first, max(others, key=lambda run: abs(run.level - first.level))
 
 
 def swing_admittance(y, swing):

@@ -105,34 +105,6 @@ def test_emulation_deck_at_a_code(tmp_path, monkeypatch, code, off):
         blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 64, 0.15, 0.19, 0.5, lambda swing: 0.1)
 
 
-@pytest.mark.parametrize("message, runs", [("Note: Transient op started", 3),
-                                            ("timestep too small", 1)])
-def test_emulation_moves_its_level_only_on_a_transient_operating_point(tmp_path, monkeypatch,
-                                                                       message, runs):
-    names = []
-
-    def run(deck, folder, name):
-        names.append(name)
-        if len(names) == 1:
-            raise blocks.spice.SimulationError(f"{name}: {message}")
-        return {}
-
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("*\n")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    monkeypatch.setattr(blocks.spice, "run", run)
-    monkeypatch.setattr(blocks.spice, "read_table", lambda path: emulation_table())
-    if runs == 1:
-        with pytest.raises(blocks.spice.SimulationError):
-            blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5, lambda s: 0.1)
-    else:
-        result = blocks.emulate(tmp_path, "emulate", 0.6, 1.8, 32, 0.15, 0.19, 0.5,
-                                lambda s: 0.1)
-        assert result.level == pytest.approx(0.19 + blocks.LEVEL_NUDGES[1])
-        assert names == ["emulate_opening", "emulate_opening", "emulate"]
-    assert len(names) == runs
-
-
 def split_emulation(balance):
     """An emulation whose XOUT mean crosses the level at `balance` volts."""
     def emulate(folder, name, vdd, vlogic, code, amplitude, level, supply, plate_level):
