@@ -1227,7 +1227,7 @@ most five runs a swing, each started where the block runs move the balance
 with the swing. With the hold and the loop, emulations' operating points
 fell back to transient ones at scattered levels at tt/0 C, and a few opening
 steps with the level moved by +0.5 to +3 mV got past them; with XOUT free
-none of the 363 emulations of the clean-clone CI run fell back, so that
+none of the 259 emulations of the clean-clone CI run fell back, so that
 retry went out again, and a fallback fails the run as before.
 
 Release with the loop
