@@ -354,8 +354,8 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        the core's extraction with its parallel fingers merged and a bank
        with one multiplied instance per bit, 4.7 times faster with the
        periods equal within 0.003 ppm, and ``make check`` took 948 s, then
-       918 s and 817 s, and 1019 s with the model's end-code swings (design
-       failures, CI time).
+       918 s and 817 s, and 1019 s and 910 s with the model's end-code
+       swings (design failures, CI time).
      - Wall time of ``make check``, printed by ``.ci/run``.
    * - 31
      - The long-window run (``make window-later``), ten oscillate windows,
@@ -379,9 +379,10 @@ named where it is used, and ``signoff/pending`` holds what is still open.
      - high
      - Not fixed in the macro. An amplitude loop that takes feed from VS as
        XIN's swing grows met the range at every point it ran (ff/0 C: +160.6
-       and -113.1 ppm), but its detector gate's leakage-biased DC path
-       drifted through the oscillate window at five of seven points, so the
-       loop is out (design failures, Trim rows with the amplitude loop;
+       and -113.1 ppm, ``signoff sim``, extracted), but its detector gate's
+       leakage-biased DC path drifted through the oscillate window with each
+       of three sizes, at five of seven points with the last, so the loop is
+       out (design failures, Trim rows with the amplitude loop;
        Release with the loop). The mechanism is corrected in
        ``signoff/pending`` and README. The model bench prints the steady
        swing, XOUT's trough and headroom and the clock's slope at codes 0,

@@ -39,7 +39,7 @@ it.
 
 All figures are on the extracted core, with the banks and fixed MIMs as
 schematics, from the CI run of `make check` on a clean clone with an empty
-HOME (1019 s, 17 min, on 8 cores; the transistor rows equal the runs before
+HOME (910 s, 15 min, on 8 cores; the transistor rows equal the runs before
 it, and the model's rows come from its swings emulated at codes 0, 32 and
 63). Every simulation runs with `vntol=1e-10`.
 The trim rows come from the Python model, whose pins and banks are block runs
@@ -82,7 +82,8 @@ clock. The swing grows as the code falls, which compresses the trim range,
 and shrinks as the temperature rises, which moves the trimmed clock. An
 amplitude loop that takes feed from VS as the swing grows met the range in
 three recorded attempts, but its detector's bias, a leakage-biased pMOS
-pair, drifted through the oscillate window at five of seven points, so it is
+pair, drifted through the oscillate window with each of three sizes (at five
+of seven points with the last, `signoff sim`), so it is
 not in the macro; the attempts are in doc/design_failures.rst. The
 oscillate window at tt 25 C lies about 3.4 ppm above the steady clock (bound
 6.8 ppm, `make window-later`). `model_agreement` now compares the model at
