@@ -45,7 +45,10 @@ Ports
    * - XIN, XOUT
      - analog
      - bias 0.1-0.25 V
-     - crystal pins; XIN is the amplifier input
+     - crystal pins; XIN is the amplifier input. Every figure assumes 0.5 pF
+       from each crystal pin to VSS outside the macro (pad, ESD, package and
+       board). C1 and C2 include it, and more pin capacitance lowers the
+       start-up margin and the clock.
    * - CLK
      - output
      - 0 or VDDL
@@ -130,9 +133,13 @@ extracted core and the schematic banks at each row's corner.
      - at most 0.026 mV; at most 0.0024 mV with VS 50 mV higher
        (schematic)
      - ``hysteresis`` (CI); ``make hysteresis-vs``
-   * - bias settling from power-up
+   * - bias settling from power-up at code 63
      - 0.3 to 2.8 ms, and 12.0 ms at tt 70 C; within 2.3 ms of a reference
-       10 ms late (ss and ff)
+       10 ms late (ss and ff). At codes below 63 the off bank units' plates
+       pull XIN after the start-up pair lets go, and the bias takes seconds
+       to settle; at code 32 at ss 0 C it is not settled within 5 s. A code
+       written after the rails holds the crystal's start back until the bias
+       has recovered.
      - ``startup`` (CI); ``make powerup``
    * - supply pushing, worst code
      - 3.85 ppm (ss 0 C, code 0); 1.31 ppm at the best corner
@@ -186,7 +193,10 @@ extracted core and the schematic banks at each row's corner.
      - ``agreement`` (CI)
    * - pin load at code 32
      - C1 3.60 pF, C2 2.92 pF, 127 fF between the pins at tt; small-signal
-       offset +31.7 ppm (tt), -12.6 ppm (ss), +66.1 ppm (ff)
+       offset +31.7 ppm (tt), -12.6 ppm (ss), +66.1 ppm (ff). Every figure
+       assumes 0.5 pF from each crystal pin to VSS outside the macro (pad,
+       ESD, package and board). C1 and C2 include it, and more pin
+       capacitance lowers the start-up margin and the clock.
      - ``make figures`` (``load``)
    * - logic rail with no swing
      - 24.7 nW at tt, 19.9 nW at ss, 32.2 nW at ff
@@ -252,8 +262,10 @@ Trim procedure
 Both banks take the code on TRIM5-TRIM0. The tester trims at 25 C on the
 typical rails:
 
-1. Set code 16 and wait 1.3 s. Measure the CLK frequency with a reciprocal
-   counter to 0.1 ppm or better.
+1. Step 1 begins with the crystal running at its steady amplitude. After
+   power-up, and after a code written later than the rails, wait for the
+   crystal to start before the 1.3 s. Set code 16 and wait 1.3 s. Measure
+   the CLK frequency with a reciprocal counter to 0.1 ppm or better.
 2. Set code 48, wait 1.3 s and measure again.
 3. Run ``python3 -m frisk_tick.trim 16 F16 48 F48`` with the two frequencies
    in Hz. It takes Cm at 4.68 fF, fits the series frequency and the shunt

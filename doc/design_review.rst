@@ -102,9 +102,9 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        bias.
      - medium
      - A start-up pair across the pseudo-resistor holds XIN on XOUT until a
-       50 pA ramp lifts its gate to VDDO. From power-up the bias settles
-       within 3.0 ms of the reference's arrival in every rail order (``make
-       powerup`` on the current core).
+       50 pA ramp lifts its gate to VDDO. From power-up at code 63 the bias
+       settles within 3.0 ms of the reference's arrival in every rail order
+       (``make powerup`` on the current core).
      - ``bias_startup`` at every corner, 0 and 70 C; ``make powerup``.
    * - 8
      - Gm twice the need: pulling of 23-35 ppm, and the reference fixture
@@ -423,6 +423,12 @@ named where it is used, and ``signoff/pending`` holds what is still open.
        which no document states.
      - medium
      - Taken up with finding 35.
+     - Review of the records.
+   * - 37
+     - Start-up claims held at code 63 alone: below it, off bank plates pull
+       XIN after the start-up pair lets go. Pin load and trim start unstated.
+     - medium
+     - No row asks below code 63; documents corrected.
      - Review of the records.
 
 Range crossings

@@ -7,7 +7,8 @@ six-transistor Schmitt trigger of "Ultra-low-voltage CMOS Crystal Oscillators"
 hysteresis point and fed by a current from a pMOS mirror, so its
 transconductance, and with it the frequency pulling, follows the 5 nA reference
 and not the 0.6 V oscillator rail. A back-to-back pMOS pseudo-resistor biases it,
-with a start-up pair that holds XIN on XOUT while the bias settles. A pMOS-input
+with a start-up pair that holds XIN on XOUT for the first milliseconds after
+power-up, within which the bias settles at code 63. A pMOS-input
 comparator on the 1.8 V rail squares the crystal signal and a current-limited
 inverter chain drives CLK. Two 6-bit MIM banks, both set by TRIM[5:0], trim the
 load capacitance.
@@ -53,7 +54,7 @@ at each row's corner. What is not met or not built stands in
 | startup_margin_mismatch | at least 2 Rm | 3.00 Rm worst of 40 samples | negres, every corner, 0.55 V, 0 and 70 C |
 | pin_split (project row) | at most 2 mV | 0.32 mV worst (ss 0 C) | negres, every corner, 0 and 70 C |
 | no_hysteresis | at most 1 mV | 0.026 mV worst, the ramp's own lag | hysteresis, every corner |
-| bias_startup | at most 5 s | 12.0 ms worst (tt 70 C) | startup, every corner |
+| bias_startup | at most 5 s | 12.0 ms worst (tt 70 C) | startup, every corner, code 63 |
 | pushing | at most 5 ppm | 3.85 ppm worst (ss 0 C, code 0) | pushing, every corner |
 | clock_typ | +/-100 ppm | -10.98 ppm | oscillate, tt 25 C |
 | power | at most 150 nW | 54.9 nW | oscillate, tt 25 C |
