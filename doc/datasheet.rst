@@ -151,18 +151,21 @@ extracted core and the schematic banks at each row's corner.
      - at most 0.32 mV (ss 0 C)
      - ``negres`` (CI)
    * - frequency offset at code 32
-     - -10.98 ppm at tt 25 C; -11.17 and -13.11 ppm at tt 0 and 70 C,
-       -46.39 and -49.43 ppm at ss, +24.11 and +28.79 ppm at ff
+     - -11.03 ppm at tt 25 C; -11.10 and -13.13 ppm at tt 0 and 70 C,
+       -46.36 and -49.38 ppm at ss, +24.08 and +28.80 ppm at ff. Each
+       is one window's clock; the swing moves by +0.063 % over the window at
+       tt 25 C, -0.097 % at ss 0 C and +0.130 and +0.260 % at ff, more than
+       the 0.05 % within which a window gives the steady clock
      - ``oscillate`` (CI)
    * - steady XIN amplitude at code 32
-     - 168.3 mV at tt 25 C; 87.9 mV (ff 70 C) to 206.1 mV (ss 0 C)
+     - 168.3 mV at tt 25 C; 87.8 mV (ff 70 C) to 206.1 mV (ss 0 C)
      - ``oscillate`` (CI)
    * - the window against the steady state
      - the steady clock lies about 3.4 ppm below the window at tt 25 C;
        bound 6.8 ppm
      - ``make window-later``
    * - duty cycle
-     - 51.79 % at tt 25 C; 51.30 to 54.19 % over the corners (ff 0 C);
+     - 51.80 % at tt 25 C; 51.29 to 54.18 % over the corners (ff 0 C);
        46.1 to 56.3 % with the pins forced at 88 and 206 mV; over 16
        mismatch samples a corner 40.9 to 86.5 %, and sample 2 with no clock
        at 88 mV at tt 0 C and ss 0 C (the ``duty_mismatch`` row, pending)
@@ -176,20 +179,20 @@ extracted core and the schematic banks at each row's corner.
      - 32.2 nW at tt, 26.4 nW at ss, 40.5 nW at ff
      - ``core_power`` (CI, ``signoff run signoff/frisk_core.toml``)
    * - trim range about code 32
-     - +96.4 to +125.2 ppm up, -77.1 to -101.6 ppm down over the corners
+     - +96.1 to +126.6 ppm up, -76.8 to -101.0 ppm down over the corners
        (least at ff 0 C); the rows ask for 100 ppm
      - ``model`` (CI)
    * - trim step
-     - 2.24 to 4.30 ppm between adjacent codes, monotonic
+     - 2.30 to 4.36 ppm between adjacent codes, monotonic
      - ``model`` (CI)
    * - error after trim, Lm -80 to +80 ppm
-     - 3.4 ppm at ff 0 C to 27.1 ppm at ff 70 C; 5.2 and 15.4 ppm at tt 0
+     - 3.7 ppm at ff 0 C to 27.2 ppm at ff 70 C; 5.5 and 15.5 ppm at tt 0
        and 70 C
      - ``model`` (CI)
    * - model against the transistors, code 32
-     - 19.77 ppm at tt 25 C: -30.75 ppm from the model at its own steady
-       swing, 187.1 mV, against -10.98 ppm from the transient at a 166 mV
-       fundamental; at that fundamental the model gives -13.32 ppm
+     - 19.69 ppm at tt 25 C: -30.72 ppm from the model at its own steady
+       swing, 187.0 mV, against -11.03 ppm from the transient at a 166 mV
+       fundamental; at that fundamental the model gives -13.38 ppm
      - ``agreement`` (CI)
    * - pin load at code 32
      - C1 3.60 pF, C2 2.92 pF, 127 fF between the pins at tt; small-signal

@@ -40,9 +40,9 @@ it.
 
 All figures are on the extracted core, with the banks and fixed MIMs as
 schematics, from the CI run of `make check` on a clean clone with an empty
-HOME (910 s, 15 min, on 8 cores; the transistor rows equal the runs before
-it, and the model's rows come from its swings emulated at codes 0, 32 and
-63). Every simulation runs with `vntol=1e-10`.
+HOME at f77824f (809 s, 13 min, on 8 cores; the model's rows come from its
+swings emulated at codes 0, 32 and 63). Every simulation runs with
+`vntol=1e-10`.
 The trim rows come from the Python model, whose pins and banks are block runs
 at each row's corner. What is not met or not built stands in
 `signoff/pending`.
@@ -56,24 +56,24 @@ at each row's corner. What is not met or not built stands in
 | no_hysteresis | at most 1 mV | 0.026 mV worst, the ramp's own lag | hysteresis, every corner |
 | bias_startup | at most 5 s | 12.0 ms worst (tt 70 C) | startup, every corner, code 63 |
 | pushing | at most 5 ppm | 3.85 ppm worst (ss 0 C, code 0) | pushing, every corner |
-| clock_typ | +/-100 ppm | -10.98 ppm | oscillate, tt 25 C |
+| clock_typ | +/-100 ppm | -11.03 ppm | oscillate, tt 25 C |
 | power | at most 150 nW | 54.9 nW | oscillate, tt 25 C |
-| clock_corners | +/-200 ppm | -49.43 to +28.79 ppm | oscillate, every corner, 0 and 70 C |
-| duty | 40-60 % | 51.30 to 54.19 % | oscillate, every corner, 0 and 70 C |
+| clock_corners | +/-200 ppm | -49.38 to +28.80 ppm | oscillate, every corner, 0 and 70 C |
+| duty | 40-60 % | 51.29 to 54.18 % | oscillate, every corner, 0 and 70 C |
 | duty_mismatch (project row) | 40-60 % | not measured: sample 2 has no clock at 88 mV at tt 0 C and ss 0 C; the other runs 40.9 to 86.5 %, missed | duty, 16 samples, every corner, 0 and 70 C |
-| trim_up | at least 100 ppm | 96.4 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_down | at least 100 ppm | 77.1 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
-| trim_step | at most 9 ppm | 4.30 ppm worst | model, every corner, 0 and 70 C |
-| trim_monotonic | at least 0 ppm | 2.24 ppm least step | model, every corner, 0 and 70 C |
-| trimmed_error | at most 5 ppm | 27.1 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
-| model_agreement | at most 5 ppm | 19.77 ppm (model -30.75 ppm at its own 187.1 mV, transient -10.98 ppm at 166 mV), missed | agreement, tt 25 C |
+| trim_up | at least 100 ppm | 96.1 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_down | at least 100 ppm | 76.8 ppm worst (ff 0 C), missed | model, every corner, 0 and 70 C |
+| trim_step | at most 9 ppm | 4.36 ppm worst | model, every corner, 0 and 70 C |
+| trim_monotonic | at least 0 ppm | 2.30 ppm least step | model, every corner, 0 and 70 C |
+| trimmed_error | at most 5 ppm | 27.2 ppm worst (ff 70 C), missed | model, every corner, 0 and 70 C |
+| model_agreement | at most 5 ppm | 19.69 ppm (model -30.72 ppm at its own 187.0 mV, transient -11.03 ppm at 166 mV), missed | agreement, tt 25 C |
 | min_rail (stretch) | at most 0.45 V | 0.36 V | minrail, tt |
 | jitter (stretch) | none | 1.14 ns, an estimate | jitter, tt |
 
 The core alone (`signoff run signoff/frisk_core.toml`) passes DRC, LVS, its
 planted layout fault and its power row. The pseudo-resistor fault (wells on
 VSS) fails `pin_split`, and a bank unit wired to the wrong bit fails
-`trim_monotonic` (its least step reads -2.6 to -3.9 ppm in the model).
+`trim_monotonic` (its least step reads -2.5 to -3.6 ppm in the model).
 
 The model misses three trim rows. Near its steady swing XOUT, which swings
 1.2 to 1.4 times XIN because C1 exceeds C2, bottoms at VSS: MN0 enters
